@@ -1,0 +1,65 @@
+Lavbiq start-up on a fast and a slow supply ramp
+* ----------------------------------------------------------------------
+* startup.sp  Settling after 1 us and 1 ms supply ramps
+* ----------------------------------------------------------------------
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/lavbiq_bias.spice
+.include ../cells/lavbiq_gm.spice
+.include ../cells/lavbiq_cmfb.spice
+.include ../cells/lavbiq_capbank.spice
+.include ../cells/lavbiq_biquad_a.spice
+.include ../cells/lavbiq_biquad_b.spice
+.include ../cells/lavbiq.spice
+.param vdd=1.2
+.param ramp=1u
+
+vdd  vdd 0 pwl(0 0 {ramp} {vdd})
+vss  vss 0 0
+
+ecm  cm 0 vcm 0 1
+rinp cm inp 500
+rinn cm inn 500
+
+xdut vdd vss inp inn outp outn vss vcm lavbiq
+cldp outp vss 2p
+cldn outn vss 2p
+
+.save v(outp) v(outn) v(vcm) i(vdd)
+.save @n.xdut.xbias.xgm1.nsg13_lv_nmos[ids]
+.save @n.xdut.xbias.xsu_kick.nsg13_lv_nmos[ids]
+.save @n.xdut.xbias.xsu_up4.nsg13_lv_pmos[ids]
+
+.control
+set num_threads=1
+
+* settle_us runs from the end of the ramp until the core current has risen
+* through half its 5 uA and the output common mode is within 10 mV of vcm.
+* A bias that stays off crosses neither, so its measures fail and no figure
+* is printed.
+foreach ramp 1u 1m
+  alterparam ramp = $ramp
+  reset
+  if $ramp = 1u
+    tran 0.05u 100u uic
+  else
+    tran 1u 1.1m uic
+  end
+  let ramp_end = $ramp
+  let core = @n.xdut.xbias.xgm1.nsg13_lv_nmos[ids]
+  let leg = @n.xdut.xbias.xsu_kick.nsg13_lv_nmos[ids] + abs(@n.xdut.xbias.xsu_up4.nsg13_lv_pmos[ids])
+  let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
+  meas tran core_up when core=2.5u rise=last
+  meas tran cm_in when cm_error=10m fall=last
+  let later = (core_up + cm_in + abs(core_up - cm_in)) / 2
+  let settle_us = 1e6 * ((later - ramp_end) + abs(later - ramp_end)) / 2
+  let core_ua = core[length(core) - 1] * 1e6
+  let startup_leg_ua = leg[length(leg) - 1] * 1e6
+  let leg_pct = 100 * startup_leg_ua / core_ua
+  let cm_error_mv = cm_error[length(cm_error) - 1] * 1e3
+  print settle_us core_ua startup_leg_ua leg_pct cm_error_mv
+end
+.endc
+.end

@@ -1,0 +1,52 @@
+* ----------------------------------------------------------------------
+* lavbiq_biquad_b.spice  Gm-C biquad, Q 1.307, output section
+* ----------------------------------------------------------------------
+
+.subckt lavbiq_biquad_b vdd vss inp inn outp outn lo nbias pbias vcm
+
+* ----------------------------------------------------------------------
+* Transconductors
+* ----------------------------------------------------------------------
+* Gm2 and Gm4 take their inputs crossed, so they feed back with inversion.
+xgm1 vdd vss inp  inn  n1p  n1n  cmfb1 nbias pbias lavbiq_gm
+xgm2 vdd vss outn outp n1p  n1n  cmfb1 nbias pbias lavbiq_gm
+xgm3 vdd vss n1p  n1n  outp outn cmfb2 nbias pbias lavbiq_gm
+xgm4 vdd vss outn outp outp outn cmfb2 nbias pbias lavbiq_gm
+
+* ----------------------------------------------------------------------
+* Common-mode feedback
+* ----------------------------------------------------------------------
+xcmfb1 vdd vss n1p  n1n  vcm cmfb1 nbias lavbiq_cmfb
+xcmfb2 vdd vss outp outn vcm cmfb2 nbias lavbiq_cmfb
+
+* ----------------------------------------------------------------------
+* Integrating capacitors
+* ----------------------------------------------------------------------
+* Each is two antiparallel halves, so both sides carry one bottom plate.
+* Sized for C1 = 7.0 pF and C2 = 15.2 pF in all at each node, cells,
+* common-mode capacitors, the bank's off state and the 2 pF loads included.
+xc1p n1p  n1n  cap_cmim w=44.92u l=44.92u
+xc1n n1n  n1p  cap_cmim w=44.92u l=44.92u
+xc2p outp outn cap_cmim w=66.77u l=66.77u
+xc2n outn outp cap_cmim w=66.77u l=66.77u
+
+* Only n1 is light here; the output carries the 2 pF sampling loads.
+xcg1p n1p  vss cap_cmim w=25.8u l=25.8u
+xcg1n n1n  vss cap_cmim w=25.8u l=25.8u
+
+* ----------------------------------------------------------------------
+* Range banks
+* ----------------------------------------------------------------------
+* Each bank equals its node's total, so lo halves the cutoff.
+xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=47.85u lc=47.85u
+xbank2 vdd vss outp outn lo lavbiq_capbank wc=72.26u lc=72.26u
+
+* ----------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------
+cwire_n1p  n1p  vss 40f
+cwire_n1n  n1n  vss 40f
+cwire_outp outp vss 40f
+cwire_outn outn vss 40f
+
+.ends lavbiq_biquad_b

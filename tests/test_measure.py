@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------
+# test_measure.py  Tone, IM3 and cutoff measurements
+# ----------------------------------------------------------------------
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lavbiq.measure import (MeasurementError, butterworth_deviation, cutoff, main, read_columns,
+                            tone_phasors, two_tone)
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def uneven_time(stop, step, seed=1):
+    """A rising time axis with ngspice-like uneven steps."""
+    generator = np.random.default_rng(seed)
+    steps = step * generator.uniform(0.3, 1.0, int(2 * stop / step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop * (1 - 1e-9)], stop)
+
+
+def tones(time, parts):
+    return sum(amplitude * np.sin(2 * math.pi * frequency * time + phase) for frequency, amplitude, phase in parts)
+
+
+# ----------------------------------------------------------------------
+# Tones and IM3
+# ----------------------------------------------------------------------
+
+def test_phasor_amplitude_and_phase():
+    time = uneven_time(250e-6, 20e-9)
+    value = tones(time, [(95e3, 0.08, 0.0), (100e3, 0.03, 0.5)]) + 0.6
+    phasor = tone_phasors(time, value, (95e3, 100e3), 50e-6, 250e-6)
+    assert abs(phasor[0]) == pytest.approx(0.08, rel=1e-3)
+    assert abs(phasor[1]) == pytest.approx(0.03, rel=1e-3)
+    # a sine of phase p is a cosine of phase p - 90 degrees
+    assert np.angle(phasor[1]) == pytest.approx(0.5 - math.pi / 2, abs=2e-3)
+
+
+@pytest.mark.parametrize("low_product, high_product", [(1e-3, 4e-4), (4e-4, 1e-3)])
+def test_im3_takes_the_larger_product(low_product, high_product):
+    time = uneven_time(250e-6, 20e-9)
+    value = tones(time, [(95e3, 0.08, 0.1), (100e3, 0.07, 0.2), (90e3, low_product, 0.3), (105e3, high_product, 0.4)])
+    result = two_tone(time, value, 95e3, 100e3, 50e-6, 250e-6)
+    # against the smaller tone, 0.07
+    assert result["im3_dbc"] == pytest.approx(20 * math.log10(1e-3 / 0.07), abs=0.05)
+
+
+@pytest.mark.parametrize("low_tone, high_tone", [(0.08, 0.05), (0.05, 0.08)])
+def test_im3_is_against_the_smaller_tone(low_tone, high_tone):
+    time = uneven_time(250e-6, 20e-9)
+    value = tones(time, [(95e3, low_tone, 0.0), (100e3, high_tone, 0.0), (105e3, 5e-4, 0.0)])
+    result = two_tone(time, value, 95e3, 100e3, 50e-6, 250e-6)
+    assert result["im3_dbc"] == pytest.approx(20 * math.log10(5e-4 / 0.05), abs=0.05)
+
+
+def test_im3_low_range_tones():
+    time = uneven_time(500e-6, 40e-9)
+    value = tones(time, [(47.5e3, 0.08, 0.0), (50e3, 0.08, 0.0), (45e3, 8e-4, 0.0)])
+    result = two_tone(time, value, 47.5e3, 50e3, 100e-6, 500e-6)
+    assert result["im3_dbc"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_window_of_broken_periods_fails():
+    time = uneven_time(250e-6, 20e-9)
+    value = tones(time, [(95e3, 0.08, 0.0), (100e3, 0.08, 0.0)])
+    with pytest.raises(MeasurementError, match="whole number"):
+        two_tone(time, value, 95e3, 100e3, 50e-6, 240e-6)
+
+
+def test_window_outside_the_data_fails():
+    time = uneven_time(200e-6, 20e-9)
+    value = tones(time, [(95e3, 0.08, 0.0), (100e3, 0.08, 0.0)])
+    with pytest.raises(MeasurementError, match="outside"):
+        two_tone(time, value, 95e3, 100e3, 50e-6, 250e-6)
+
+
+def test_missing_tone_fails():
+    time = uneven_time(250e-6, 20e-9)
+    with pytest.raises(MeasurementError, match="missing"):
+        two_tone(time, np.zeros_like(time), 95e3, 100e3, 50e-6, 250e-6)
+
+
+def test_time_that_goes_back_fails():
+    time = np.array([0.0, 1e-6, 0.5e-6, 2e-6])
+    with pytest.raises(MeasurementError, match="increase"):
+        tone_phasors(time, np.zeros(4), (1e6,), 0.0, 1e-6)
+
+
+# ----------------------------------------------------------------------
+# Cutoff and Butterworth deviation
+# ----------------------------------------------------------------------
+
+def butterworth(frequency, corner, qualities=(0.5412, 1.3066), gain=1.0):
+    s = 1j * frequency / corner
+    response = np.full(s.shape, gain, dtype=complex)
+    for quality in qualities:
+        response /= s * s + s / quality + 1
+    return response
+
+
+def test_cutoff_of_first_order_low_pass():
+    frequency = np.logspace(3, 7, 201)
+    magnitude_db = 20 * np.log10(np.abs(1 / (1 + 1j * frequency / 192e3)))
+    # -3 dB is a hair above the pole of a first-order section
+    assert cutoff(frequency, magnitude_db, 0.0) == pytest.approx(192e3 * 0.99773, rel=2e-3)
+
+
+def test_cutoff_is_the_falling_edge_after_peaking():
+    frequency = np.logspace(3, 7, 401)
+    peaked = butterworth(frequency, 100e3, qualities=(3.0,))
+    magnitude_db = 20 * np.log10(np.abs(peaked))
+    found = cutoff(frequency, magnitude_db, magnitude_db[0])
+    assert found > 100e3
+
+
+def test_cutoff_never_reached_fails():
+    frequency = np.logspace(3, 4, 11)
+    with pytest.raises(MeasurementError, match="never"):
+        cutoff(frequency, np.zeros(11), 0.0)
+
+
+def test_butterworth_matches_itself_at_any_gain():
+    frequency = np.logspace(2, 7, 501)
+    deviation, corner = butterworth_deviation(frequency, butterworth(frequency, 192e3, gain=0.9))
+    assert corner == pytest.approx(192e3, rel=1e-3)
+    assert deviation < 0.05
+
+
+def test_exchanged_banks_are_caught():
+    # both Q near 1, as with the two banks of each biquad exchanged
+    frequency = np.logspace(2, 7, 501)
+    deviation, _ = butterworth_deviation(frequency, butterworth(frequency, 96e3, qualities=(1.0, 1.0)))
+    assert deviation > 1.5
+
+
+def test_stopband_error_is_caught():
+    frequency = np.logspace(2, 7, 501)
+    response = butterworth(frequency, 192e3) * (1 + 0.2 * (frequency > 400e3))
+    deviation, _ = butterworth_deviation(frequency, response)
+    assert deviation == pytest.approx(20 * math.log10(1.2), abs=0.05)
+
+
+def test_short_sweep_fails():
+    frequency = np.logspace(4, 5.5, 101)
+    with pytest.raises(MeasurementError, match="cover"):
+        butterworth_deviation(frequency, butterworth(frequency, 192e3))
+
+
+# ----------------------------------------------------------------------
+# Files and the command line
+# ----------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_columns(tmp_path / "absent.txt", 2)
+
+
+@pytest.mark.parametrize("case, message", [("garbled_twotone.txt", "not a number"),
+                                           ("short_row_twotone.txt", "columns"),
+                                           ("empty.txt", "fewer than two")])
+def test_bad_files_fail(case, message):
+    with pytest.raises(MeasurementError, match=message):
+        read_columns(CASES / case, 2)
+
+
+def test_twotone_command_prints_figures(tmp_path, capsys):
+    time = uneven_time(250e-6, 20e-9)
+    value = tones(time, [(95e3, 0.072, 0.0), (100e3, 0.07, 0.0), (90e3, 7e-4, 0.0)])
+    path = tmp_path / "out.txt"
+    np.savetxt(path, np.column_stack((time, value)))
+    main(["twotone", str(path), "--tones", "95e3", "100e3", "--window", "50e-6", "250e-6", "--amplitude", "0.08"])
+    lines = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines() if "gain" not in line)
+    assert float(lines["im3_dbc"]) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_command_fails_on_garbled_file():
+    run = subprocess.run([sys.executable, "-m", "lavbiq.measure", "twotone", str(CASES / "garbled_twotone.txt"),
+                          "--tones", "95e3", "100e3", "--window", "0", "2e-4", "--amplitude", "0.08"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "not a number" in run.stderr
