@@ -31,7 +31,8 @@ cldn outn vss 2p
 .control
 set num_threads=1
 tran 0.1u 150u uic
-meas tran vos avg v(outp,outn) from=130u to=150u
+let vout = v(outp) - v(outn)
+meas tran vos avg vout from=130u to=150u
 let vos_mv = vos * 1e3
 print vos_mv
 .endc

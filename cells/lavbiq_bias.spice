@@ -1,6 +1,6 @@
-* ---------------------------------------------------------------------------
-* lavbiq_bias.spice : constant-gm bias, start-up, vcm replica
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------
+* lavbiq_bias.spice  Constant-gm bias, start-up, vcm replica
+* ----------------------------------------------------------------------
 
 .subckt lavbiq_bias vdd vss nbias pbias vcm
 

@@ -23,8 +23,9 @@ xcmfb2 vdd vss outp outn vcm cmfb2 nbias lavbiq_cmfb
 * Integrating capacitors
 * ----------------------------------------------------------------------
 * Each is two antiparallel halves, so both sides carry one bottom plate.
-* Sized for C1 = 18.3 pF and C2 = 5.8 pF in all at each node, cells,
-* common-mode capacitors and the bank's off state included.
+* Tuned at tt for a fitted pole of 192 kHz and Q 0.541, which takes
+* C1 = 18.3 pF and C2 = 5.8 pF in all with the cells, the common-mode
+* capacitors, the banks' off state counted.
 xc1p n1p  n1n  cap_cmim w=76.31u l=76.31u
 xc1n n1n  n1p  cap_cmim w=76.31u l=76.31u
 xc2p outp outn cap_cmim w=38.38u l=38.38u
@@ -40,7 +41,8 @@ xcg2n outn vss cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------
 * Range banks
 * ----------------------------------------------------------------------
-* Each bank equals its node's total, so lo halves the cutoff.
+* Each bank equals its node's total, so lo halves the cutoff. Tuned at tt
+* for a fitted low-range pole of exactly half the high-range one.
 xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=78.15u lc=78.15u
 xbank2 vdd vss outp outn lo lavbiq_capbank wc=44.36u lc=44.36u
 

@@ -1,4 +1,6 @@
-* ---------------- lavbiq_capbank.spice : switched MIM bank for the low range ----------------
+* ----------------------------------------------------------------------
+* lavbiq_capbank.spice  Switched MIM bank for the low range
+* ----------------------------------------------------------------------
 
 * The bank value is two cap_cmim of wc x lc, placed antiparallel so that each
 * side carries one bottom plate. lo = 1 connects the bank between p and n.

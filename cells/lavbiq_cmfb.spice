@@ -1,4 +1,6 @@
-* ---- lavbiq_cmfb.spice : resistive-sensing common-mode feedback amplifier ----
+* ----------------------------------------------------------------------
+* lavbiq_cmfb.spice  Resistive-sensing common-mode feedback amplifier
+* ----------------------------------------------------------------------
 
 .subckt lavbiq_cmfb vdd vss outp outn vcm cmfb nbias
 

@@ -1,4 +1,6 @@
-* ---- lavbiq_gm.spice : degenerated NMOS transconductor with split loads ------
+* ----------------------------------------------------------------------
+* lavbiq_gm.spice  Degenerated NMOS transconductor, split loads
+* ----------------------------------------------------------------------
 
 .subckt lavbiq_gm vdd vss inp inn outp outn cmfb nbias pbias
 

@@ -140,11 +140,12 @@ def test_exchanged_banks_are_caught():
     assert deviation > 1.5
 
 
-def test_stopband_error_is_caught():
+@pytest.mark.parametrize("factor", [1.2, 0.8])
+def test_stopband_error_of_either_sign_is_caught(factor):
     frequency = np.logspace(2, 7, 501)
-    response = butterworth(frequency, 192e3) * (1 + 0.2 * (frequency > 400e3))
+    response = butterworth(frequency, 192e3) * np.where(frequency > 400e3, factor, 1.0)
     deviation, _ = butterworth_deviation(frequency, response)
-    assert deviation == pytest.approx(20 * math.log10(1.2), abs=0.05)
+    assert deviation == pytest.approx(abs(20 * math.log10(factor)), abs=0.05)
 
 
 def test_short_sweep_fails():
@@ -186,3 +187,24 @@ def test_command_fails_on_garbled_file():
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
     assert "not a number" in run.stderr
+
+
+def test_ac_command_prints_both_ranges(tmp_path, capsys):
+    frequency = np.logspace(2, 7, 501)
+    high = butterworth(frequency, 192e3, gain=0.9)
+    low = butterworth(frequency, 96e3, qualities=(1.0, 1.0))
+    path = tmp_path / "ac.txt"
+    np.savetxt(path, np.column_stack((frequency, high.real, high.imag, frequency, low.real, low.imag)))
+    main(["ac", str(path), "--names", "hi", "lo"])
+    lines = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
+    assert float(lines["bw_dev_hi_db"]) < 0.05
+    assert float(lines["bw_dev_lo_db"]) > 1.5
+
+
+def test_ac_command_refuses_two_frequency_axes(tmp_path):
+    frequency = np.logspace(2, 7, 501)
+    high = butterworth(frequency, 192e3)
+    path = tmp_path / "ac.txt"
+    np.savetxt(path, np.column_stack((frequency, high.real, high.imag, frequency * 1.01, high.real, high.imag)))
+    with pytest.raises(MeasurementError, match="frequency axis"):
+        main(["ac", str(path), "--names", "hi", "lo"])

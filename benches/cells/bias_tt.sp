@@ -1,7 +1,7 @@
 Lavbiq bias generator short bench
-* ---------------------------------------------------------------------------
-* bias_tt.sp : bias generator start-up and operating point
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------
+* bias_tt.sp  Bias start-up and operating point
+* ----------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -1,4 +1,7 @@
-* ---------------- capbank_tt.sp : bank alone, on and off, at 100 kHz ----------------
+Lavbiq capacitor bank short bench
+* ----------------------------------------------------------------------
+* capbank_tt.sp  Bank alone, on and off, at 100 kHz
+* ----------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -1,5 +1,7 @@
 Lavbiq transconductor and CMFB amplifier at one integrating node
-* ---- gm_tt.sp : transconductor and CMFB amplifier at tt -------------------------
+* ----------------------------------------------------------------------
+* gm_tt.sp  Transconductor and CMFB amplifier at one node
+* ----------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
