@@ -37,7 +37,7 @@ Each biquad holds four transconductors (`lavbiq_gm`), two common-mode feedback a
 
 ## 2. Results
 
-The figures below are schematic figures (transistor netlists with estimated wire loads, no layout) from one whole `signoff run signoff/lavbiq.toml` on the cells of this revision. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 85 C), slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C). Rows in bold are missed somewhere and stand in `signoff/pending`.
+The figures below are schematic figures (transistor netlists with estimated wire loads, no layout) from the `.ci/run` of this revision on a fresh clone, whose `signoff run signoff/lavbiq.toml` ended SIGNOFF OPEN. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 85 C), slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C). Rows in bold are missed somewhere and stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The project needs these tools on the machine:
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit (`PDK_ROOT`, normally `/opt/pdk`).
 - Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs them).
 
-`.ci/run` installs what it uses and runs `make test`. Its last whole run took about N minutes of wall time on an 8-core machine.
+`.ci/run` installs what it uses and runs `make test`. Its last whole run took 2 min 21 s of wall time on an 8-core machine, of which `make test` took 137 s.
 
 ## 4. Status
 
