@@ -28,8 +28,8 @@ xcmfb2 vdd vss outp outn vcm cmfb2 nbias lavbiq_cmfb
 * capacitors, the banks' off state counted.
 xc1p n1p  n1n  cap_cmim w=76.31u l=76.31u
 xc1n n1n  n1p  cap_cmim w=76.31u l=76.31u
-xc2p outp outn cap_cmim w=38.38u l=38.38u
-xc2n outn outp cap_cmim w=38.38u l=38.38u
+xc2p outp outn cap_cmim w=38.18u l=38.18u
+xc2n outn outp cap_cmim w=38.18u l=38.18u
 
 * Both nodes of this section are light, so 1 pF a side to ground brings
 * their common-mode load within a factor of three of the loaded output.
@@ -43,8 +43,8 @@ xcg2n outn vss cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------
 * Each bank equals its node's total, so lo halves the cutoff. Tuned at tt
 * for a fitted low-range pole of exactly half the high-range one.
-xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=78.15u lc=78.15u
-xbank2 vdd vss outp outn lo lavbiq_capbank wc=44.36u lc=44.36u
+xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=78.18u lc=78.18u
+xbank2 vdd vss outp outn lo lavbiq_capbank wc=44.25u lc=44.25u
 
 * ----------------------------------------------------------------------
 * Wire loads

@@ -24,12 +24,12 @@ xcmfb2 vdd vss outp outn vcm cmfb2 nbias lavbiq_cmfb
 * ----------------------------------------------------------------------
 * Each is two antiparallel halves, so both sides carry one bottom plate.
 * Tuned at tt for a fitted pole of 192 kHz and Q 1.307, which takes
-* C1 = 6.9 pF and C2 = 15.3 pF in all with the cells, the common-mode
+* C1 = 7.0 pF and C2 = 15.1 pF in all with the cells, the common-mode
 * capacitors, the banks' off state and the 2 pF loads counted.
-xc1p n1p  n1n  cap_cmim w=44.92u l=44.92u
-xc1n n1n  n1p  cap_cmim w=44.92u l=44.92u
-xc2p outp outn cap_cmim w=66.77u l=66.77u
-xc2n outn outp cap_cmim w=66.77u l=66.77u
+xc1p n1p  n1n  cap_cmim w=45.09u l=45.09u
+xc1n n1n  n1p  cap_cmim w=45.09u l=45.09u
+xc2p outp outn cap_cmim w=66.24u l=66.24u
+xc2n outn outp cap_cmim w=66.24u l=66.24u
 
 * Only n1 is light here, because the output carries the 2 pF sampling loads.
 xcg1p n1p  vss cap_cmim w=25.8u l=25.8u
@@ -40,8 +40,8 @@ xcg1n n1n  vss cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------
 * Each bank equals its node's total, so lo halves the cutoff. Tuned at tt
 * for a fitted low-range pole of exactly half the high-range one.
-xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=47.85u lc=47.85u
-xbank2 vdd vss outp outn lo lavbiq_capbank wc=72.26u lc=72.26u
+xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=48.07u lc=48.07u
+xbank2 vdd vss outp outn lo lavbiq_capbank wc=71.77u lc=71.77u
 
 * ----------------------------------------------------------------------
 * Wire loads

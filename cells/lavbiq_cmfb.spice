@@ -5,9 +5,10 @@
 .subckt lavbiq_cmfb vdd vss outp outn vcm cmfb nbias
 
 * ---- common-mode sensing -----------------------------------------------------
-* 1.65 Mohm a side at tt, a differential loss of 2.5 % of Gm.
-xr_sensep   outp   sense  vss     rppd     w=0.5u l=3250u
-xr_sensen   outn   sense  vss     rppd     w=0.5u l=3250u
+* 2.0 Mohm a side at tt, a differential loss of 2.1 % of Gm, so that the
+* two cells and the sensing together stay under 5 % at each node.
+xr_sensep   outp   sense  vss     rppd     w=0.5u l=3900u
+xr_sensen   outn   sense  vss     rppd     w=0.5u l=3900u
 * 0.43 pF across each resistor swamps the end capacitance of the resistors and
 * the amplifier gate at the sense node, so the divider stays flat.
 xc_ffp      outp   sense          cap_cmim w=17u  l=17u

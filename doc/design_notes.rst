@@ -27,7 +27,9 @@ Each failure below was met while the first transistor cut was built. Figures are
 
 10. **First assembly at 179 and 183 kHz with Q of 0.577 and 1.414.** The parasitic capacitance at the nodes was larger than estimated, most at the output of biquad A, which carries the gates of three cells (6.4 pF in all against 5.6 pF planned). The main capacitors and the banks were re-tuned at tt from second-order fits of each section's response (``lavbiq.fit``), read at the internal nodes of the ``ac`` bench, to 192.0 kHz and the Butterworth Q in both ranges.
 
-11. **Bench traps.** ngspice reads ``$cell.`` in a vector name as a variable named ``cell.``, so the headroom loop writes ``{$cell}``. ``meas ... avg v(a,b)`` is refused, so the offset is measured on a ``let`` vector. ``echo`` drops the spaces around ``=`` in text that holds "gnd", so the bank bench prints those figures through a variable.
+11. **Node loss of 5.2 % of Gm.** With the slivers of item 9 each cell keeps 1.37 % of Gm of output conductance (``gm_tt.sp``), and 1.65 Mohm sensing resistors add 2.5 %, which put each node just over the 5 % budget (K of 0.948 a section from the fits of item 10). Sensing resistors of 2.0 Mohm a side bring the loss to about 4.8 % at tt (K of 0.952 a section, with the two nodes of a section taken as equal), and the CMFB margin stayed at 69 deg at tt.
+
+12. **Bench traps.** ngspice reads ``$cell.`` in a vector name as a variable named ``cell.``, so the headroom loop writes ``{$cell}``. ``meas ... avg v(a,b)`` is refused, so the offset is measured on a ``let`` vector. ``echo`` drops the spaces around ``=`` in text that holds "gnd", so the bank bench prints those figures through a variable.
 
 2. Range bank at slow_cold
 ==========================

@@ -44,9 +44,9 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
    * - R5
      - The passband gain budget counted only the sensing resistors. With 2 % output conductance a cell the tones lose 1.64 dB.
      - High
-     - Loss at each n1 node at most 5 % of Gm. The sensing resistors are 1.65 Mohm a side. The pair's own output conductance is about 3 % of Gm, so a sliver gated by the opposite output takes back half of it (design notes, items 1 and 9).
+     - Loss at each n1 node at most 5 % of Gm. The sensing resistors are 2.0 Mohm a side (2.1 %). The pair's own output conductance is about 3 % of Gm, so a sliver gated by the opposite output takes back half of it, leaving 1.37 % a cell (design notes, items 1, 9 and 11).
      - Locked ``passband_gain`` row, and ``gain_dc_db`` printed by ``ac``.
-     - Met at every corner (lowest -1.41 dB at ``slow``).
+     - About 4.8 % at tt from the fitted K. PASSBAND_RESULT
    * - R6
      - The high-range cutoff had no room at ``fast`` once the rppd temperature coefficient is counted.
      - Medium
