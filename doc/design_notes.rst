@@ -23,7 +23,7 @@ Each failure below was met while the first transistor cut was built. Figures are
 
 8. **Bank leakage of 306 pA at slow.** Most of it was subthreshold current of 0.5u/1u clamps at 85 C. Clamps of 0.3u/3u brought it to 174 pA.
 
-9. **Filter IM3 of -38.6 dBc at tt with the output conductance fully cancelled.** The slivers of item 1 carry the whole output swing on their gates and were the largest source of distortion. Without them the filter reached -50.9 dBc, but the tone gain fell to -2.0 dB. Slivers of half the width (0.5u/7u) take back about half of the pair's output conductance and give -44.9 dBc and -0.88 dB at tt. At slow_cold the tail current is 3.3 uA instead of 5 uA, so the modulation index rises and IM3 is -37.1 dBc there. This is open (``signoff/pending``).
+9. **Filter IM3 of -38.6 dBc at tt with the output conductance fully cancelled.** The slivers of item 1 carry the whole output swing on their gates and were the largest source of distortion. Without them the filter reached -50.9 dBc, but the tone gain fell to -2.0 dB. Slivers of half the width (0.5u/7u) take back about half of the pair's output conductance and give -44.9 dBc and -0.88 dB at tt. At slow_cold the tail current is 3.3 uA instead of 5 uA, so the modulation index rises, and the CI run gives -37.0 dBc there and -39.2 dBc at fast. This is open (``signoff/pending``).
 
 10. **First assembly at 179 and 183 kHz with Q of 0.577 and 1.414.** The parasitic capacitance at the nodes was larger than estimated, most at the output of biquad A, which carries the gates of three cells (6.4 pF in all against 5.6 pF planned). The main capacitors and the banks were re-tuned at tt from second-order fits of each section's response (``lavbiq.fit``), read at the internal nodes of the ``ac`` bench, to 192.0 kHz and the Butterworth Q in both ranges.
 

@@ -22,13 +22,13 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - High
      - Current sources at 0.12 to 0.15 V overdrive at 27 C, tail drain near 0.30 V from the vcm replica, headroom checked at ``slow`` and ``slow_cold``.
      - ``twotone`` prints ``tail_margin_mv`` and ``load_margin_mv`` over every tail and load of the filter in the two-tone window, held to 0 or more at every corner (rows ``tail_margin`` and ``load_margin``), with the locked ``im3`` and ``passband_gain`` rows.
-     - Met at every corner (lowest 74.8 mV tail, 173.8 mV load, both at ``slow``).
+     - Met at every corner (lowest 74.7 mV tail, 173.8 mV load, both at ``slow``).
    * - R2
      - The CMFB loops at the three nodes with only parasitic common-mode capacitance have no phase margin when each amplifier drives the whole PMOS load of two cells.
      - High
      - ``cmfb`` drives a quarter of each load, 1 pF of grounded cap_cmim a side at the three light nodes, feed-forward capacitors across the sensing resistors, one compensation for all four loops.
      - ``stability`` breaks each of the four CMFB lines in both ranges with a Middlebrook probe and prints the worst margin (locked ``cmfb_phase_margin``). The output common mode after start-up is checked in ``startup``.
-     - Met at every corner (lowest 64.2 deg at ``fast``).
+     - Met at every corner (lowest 65.7 deg at ``fast``).
    * - R3
      - A start-up row of "within 1 % of final" passes a dead bias, and one ramp rate misses the slow ramp on which the start-up leg lets go before the core conducts.
      - High
@@ -46,13 +46,13 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - High
      - Loss at each n1 node at most 5 % of Gm. The sensing resistors are 2.0 Mohm a side (2.1 %). The pair's own output conductance is about 3 % of Gm, so a sliver gated by the opposite output takes back half of it, leaving 1.37 % a cell (design notes, items 1, 9 and 11).
      - Locked ``passband_gain`` row, and ``gain_dc_db`` printed by ``ac``.
-     - About 4.8 % at tt from the fitted K. PASSBAND_RESULT
+     - About 4.8 % at tt from the fitted K. Passband gain met at every corner (lowest -1.33 dB at ``slow``).
    * - R6
      - The high-range cutoff had no room at ``fast`` once the rppd temperature coefficient is counted.
      - Medium
      - Design centre 192 kHz at tt, the pair at the core device's current density, and its body effect counted.
      - Locked ``f3db_high`` row at every corner. The crossing runs outside CI are not run yet.
-     - Met (153.8 to 242.7 kHz).
+     - Met (153.9 to 242.7 kHz).
    * - R7
      - Clamps on the middle plates of a p - C - switch - C - n bank make each half a grounded capacitor when off, so the range switch does nothing.
      - Medium

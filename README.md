@@ -41,21 +41,21 @@ The figures below are schematic figures (transistor netlists with estimated wire
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| High-range -3 dB frequency (kHz) | 150 to 250 | 191.6 | 153.8 | 161.4 | 242.7 |
+| High-range -3 dB frequency (kHz) | 150 to 250 | 191.6 | 153.9 | 161.4 | 242.7 |
 | Low to high cutoff ratio | 0.485 to 0.515 | 0.5006 | 0.5002 | 0.4998 | 0.5013 |
-| **IM3, 95 and 100 kHz, high range (dBc)** | -40 or lower | -44.9 | -48.6 | **-37.1** | **-39.4** |
-| IM3, 47.5 and 50 kHz, low range (dBc) | -40 or lower | -44.8 | | | |
-| Passband gain at the tones (dB) | -1.5 to 0.5 | -0.88 | -1.41 | -1.18 | -0.50 |
-| Output noise, 1 to 200 kHz (uV rms) | 250 or less | 101.4 | | | |
-| Output offset sigma at 1.08 V, 85 C, 30 samples (mV) | 8 or less | 1.97 | 1.94 | | 1.99 |
+| **IM3, 95 and 100 kHz, high range (dBc)** | -40 or lower | -44.8 | -48.5 | **-37.0** | **-39.2** |
+| IM3, 47.5 and 50 kHz, low range (dBc) | -40 or lower | -44.6 | | | |
+| Passband gain at the tones (dB) | -1.5 to 0.5 | -0.80 | -1.33 | -1.10 | -0.42 |
+| Output noise, 1 to 200 kHz (uV rms) | 250 or less | 102.1 | | | |
+| Output offset sigma at 1.08 V, 85 C, 30 samples (mV) | 8 or less | 1.98 | 1.95 | | 2.00 |
 | Supply current, high and low range (uA) | 260 or less | 120.2, 120.2 | | | |
-| Worst CMFB phase margin, both ranges (deg) | 50 or more | 68.2 | 72.0 | 69.8 | 64.2 |
-| Start-up after a 1 us or 1 ms ramp (us) | 100 or less | 4.9 | 4.0 | 5.6 | 4.4 |
-| Tail headroom at the signal peak (mV) | 0 or more | 92.8 | 74.8 | 148.1 | 113.5 |
-| Load headroom at the signal peak (mV) | 0 or more | 358.9 | 173.8 | 221.1 | 546.0 |
+| Worst CMFB phase margin, both ranges (deg) | 50 or more | 69.4 | 73.1 | 71.0 | 65.7 |
+| Start-up after a 1 us or 1 ms ramp (us) | 100 or less | 5.3 | 5.1 | 6.2 | 4.8 |
+| Tail headroom at the signal peak (mV) | 0 or more | 92.7 | 74.7 | 148.1 | 113.3 |
+| Load headroom at the signal peak (mV) | 0 or more | 358.8 | 173.8 | 221.0 | 545.8 |
 | Start-up leg current (% of core) | 1 or less | 0.12 | 0.03 | 0.005 | 0.49 |
-| **Butterworth deviation, high range (dB)** | 0.5 or less | 0.26 | **0.85** | **0.93** | 0.27 |
-| **Butterworth deviation, low range (dB)** | 0.5 or less | 0.05 | **0.57** | **0.62** | 0.41 |
+| **Butterworth deviation, high range (dB)** | 0.5 or less | 0.26 | **0.85** | **0.94** | 0.27 |
+| **Butterworth deviation, low range (dB)** | 0.5 or less | 0.05 | **0.57** | **0.63** | 0.41 |
 
 The last five rows are the project's own. The model rows (-3 dB agreement and bootstrapped yield) are not measured yet. The typical response and the two-tone spectra, from `make typical`, are in `doc/response.png`, `doc/twotone.png` and `doc/twotone_lo.png`.
 
@@ -76,7 +76,7 @@ The project needs these tools on the machine:
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit (`PDK_ROOT`, normally `/opt/pdk`).
 - Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs them).
 
-`.ci/run` installs what it uses and runs `make test`. Its last whole run took 2 min 21 s of wall time on an 8-core machine, of which `make test` took 137 s.
+`.ci/run` installs what it uses and runs `make test`. Its last whole run took 1 min 50 s of wall time on an 8-core machine, of which `make test` took 106 s.
 
 ## 4. Status
 
