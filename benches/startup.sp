@@ -15,11 +15,13 @@ Lavbiq start-up on a fast and a slow supply ramp
 .include ../cells/lavbiq.spice
 .param vdd=1.2
 .param ramp=1u
+.param cmstep=0
 
 vdd  vdd 0 pwl(0 0 {ramp} {vdd})
 vss  vss 0 0
 
-ecm  cm 0 vcm 0 1
+ecm  cmbase 0 vcm 0 1
+vcm_step cm cmbase pwl(0 0 60u 0 60.1u {cmstep})
 rinp cm inp 500
 rinn cm inn 500
 
@@ -27,7 +29,7 @@ xdut vdd vss inp inn outp outn vss vcm lavbiq
 cldp outp vss 2p
 cldn outn vss 2p
 
-.save v(outp) v(outn) v(vcm) i(vdd)
+.save v(outp) v(outn) v(vcm) i(vdd) v(xdut.xa.n1p) v(xdut.xa.n1n)
 .save @n.xdut.xbias.xgm1.nsg13_lv_nmos[ids]
 .save @n.xdut.xbias.xsu_kick.nsg13_lv_nmos[ids]
 .save @n.xdut.xbias.xsu_up4.nsg13_lv_pmos[ids]
@@ -61,5 +63,22 @@ foreach ramp 1u 1m
   let cm_error_mv = cm_error[length(cm_error) - 1] * 1e3
   print settle_us core_ua startup_leg_ua leg_pct cm_error_mv
 end
+
+* A 50 mV step of the input common mode, 60 us after a fast ramp, disturbs
+* n1 of biquad A through the first cell and its CMFB loop pulls it back.
+alterparam ramp = 1u
+alterparam cmstep = 50m
+reset
+tran 0.05u 100u uic
+let n1_error = (v(xdut.xa.n1p) + v(xdut.xa.n1n)) / 2 - v(vcm)
+meas tran before avg n1_error from=50u to=60u
+meas tran after avg n1_error from=95u to=100u
+meas tran lowest min n1_error from=60u to=100u
+meas tran highest max n1_error from=60u to=100u
+let swing = (highest - before) + abs(highest - before)
+let drop = (before - lowest) + abs(before - lowest)
+let cm_step_peak_mv = 1e3 * (swing + drop + abs(swing - drop)) / 4
+let cm_step_shift_mv = 1e3 * (after - before)
+print cm_step_peak_mv cm_step_shift_mv
 .endc
 .end

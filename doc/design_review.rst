@@ -5,7 +5,7 @@ Lavbiq design review table
 1. Findings
 ===========
 
-The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and the plan was fixed. A second reading of the plan added case C1. Each finding is listed below with the case that fails, its severity, the fix, and the test or run that covers it. Status is that of the current revision.
+The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and the plan was fixed. A second reading of the plan added case C1. Each finding is listed below with the case that fails, its severity, the fix, and the test or run that covers it. Status figures are schematic, from the ``.ci/run`` whose figures the README records, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The CMFB loops at the three nodes with only parasitic common-mode capacitance have no phase margin when each amplifier drives the whole PMOS load of two cells.
      - High
      - ``cmfb`` drives a quarter of each load, 1 pF of grounded cap_cmim a side at the three light nodes, feed-forward capacitors across the sensing resistors, one compensation for all four loops.
-     - ``stability`` breaks each of the four CMFB lines in both ranges with a Middlebrook probe and prints the worst margin (locked ``cmfb_phase_margin``). The output common mode after start-up is checked in ``startup``.
+     - ``stability`` breaks each of the four CMFB lines in both ranges with a Middlebrook probe and prints the worst margin (locked ``cmfb_phase_margin``). ``startup`` also steps the input common mode by 50 mV after start-up and prints the peak and final disturbance at n1 of biquad A (``cm_step_peak_mv``, ``cm_step_shift_mv``, figures with no limit; 7.5 and -5.3 mV at tt from ``signoff sim`` of that bench).
      - Met at every corner (lowest 65.7 deg at ``fast``).
    * - R3
      - A start-up row of "within 1 % of final" passes a dead bias, and one ramp rate misses the slow ramp on which the start-up leg lets go before the core conducts.
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - High
      - Loss at each n1 node at most 5 % of Gm. The sensing resistors are 2.0 Mohm a side (2.1 %). The pair's own output conductance is about 3 % of Gm, so a sliver gated by the opposite output takes back half of it, leaving 1.37 % a cell (design notes, items 1, 9 and 11).
      - Locked ``passband_gain`` row, and ``gain_dc_db`` printed by ``ac``.
-     - About 4.8 % at tt from the fitted K. Passband gain met at every corner (lowest -1.33 dB at ``slow``).
+     - About 4.8 % at tt from the K of each section, fitted with ``lavbiq.fit`` to the ``ac`` bench run by hand. Passband gain met at every corner (lowest -1.33 dB at ``slow``).
    * - R6
      - The high-range cutoff had no room at ``fast`` once the rppd temperature coefficient is counted.
      - Medium
