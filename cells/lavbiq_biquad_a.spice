@@ -25,7 +25,7 @@ xcmfb2 vdd vss outp outn vcm cmfb2 nbias lavbiq_cmfb
 * Each is two antiparallel halves, so both sides carry one bottom plate.
 * Tuned at tt for a fitted pole of 192 kHz and Q 0.541, which takes
 * C1 = 18.3 pF and C2 = 5.8 pF in all with the cells, the common-mode
-* capacitors, the banks' off state counted.
+* capacitors and the banks' off state counted.
 xc1p n1p  n1n  cap_cmim w=76.31u l=76.31u
 xc1n n1n  n1p  cap_cmim w=76.31u l=76.31u
 xc2p outp outn cap_cmim w=38.18u l=38.18u

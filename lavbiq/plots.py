@@ -6,7 +6,6 @@
     python3 -m lavbiq.plots [build folder] [output folder]
 """
 
-import math
 import sys
 from pathlib import Path
 
