@@ -27,7 +27,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The CMFB loops at the three nodes with only parasitic common-mode capacitance have no phase margin when each amplifier drives the whole PMOS load of two cells.
      - High
      - ``cmfb`` drives a quarter of each load, 1 pF of grounded cap_cmim a side at the three light nodes, feed-forward capacitors across the sensing resistors, one compensation for all four loops.
-     - ``stability`` breaks each of the four CMFB lines in both ranges with a Middlebrook probe and prints the worst margin (locked ``cmfb_phase_margin``). ``startup`` also steps the input common mode by 50 mV after start-up and prints the peak and final disturbance at n1 of biquad A (``cm_step_peak_mv``, ``cm_step_shift_mv``, figures with no limit; 7.5 and -5.3 mV at tt from ``signoff sim`` of that bench).
+     - ``stability`` breaks each of the four CMFB lines in both ranges with a Middlebrook probe and prints the worst margin (locked ``cmfb_phase_margin``). ``startup`` also steps the input common mode by 50 mV after start-up and prints the peak and final disturbance at n1 of biquad A (``cm_step_peak_mv``, ``cm_step_shift_mv``, figures with no limit; 6.7 to 7.5 mV peak and -4.9 to -5.6 mV final over the four corners in the CI run).
      - Met at every corner (lowest 65.7 deg at ``fast``).
    * - R3
      - A start-up row of "within 1 % of final" passes a dead bias, and one ramp rate misses the slow ramp on which the start-up leg lets go before the core conducts.

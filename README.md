@@ -76,7 +76,7 @@ The project needs these tools on the machine:
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit (`PDK_ROOT`, normally `/opt/pdk`).
 - Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs them).
 
-`.ci/run` installs what it uses and runs `make test`. Its last whole run took 1 min 50 s of wall time on an 8-core machine, of which `make test` took 106 s.
+`.ci/run` installs what it uses and runs `make test`. Its last whole run took 1 min 39 s of wall time on an 8-core machine, of which `make test` took 94 s.
 
 ## 4. Status
 
