@@ -37,7 +37,7 @@ def probed_biquad(letter):
         if words and words[0].lower() in (".subckt", ".ends"):
             line = re.sub(r"(lavbiq_biquad_[ab])", r"\1_probed", line)
         elif words and words[0].lower().startswith("x") and words[-1].lower() == "lavbiq_cmfb":
-            if len(words) != 9:
+            if len(words) != 10:
                 raise SystemExit(f"{SOURCES[letter]}: unexpected CMFB instance: {line}")
             node = words[6]
             tag = f"{letter}{len(tags) + 1}"

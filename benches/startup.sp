@@ -17,7 +17,8 @@ Lavbiq start-up on a fast and a slow supply ramp
 .param ramp=1u
 .param cmstep=0
 
-vdd  vdd 0 pwl(0 0 {ramp} {vdd})
+* The DC value serves the operating point, the ramp the transients.
+vdd  vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vss  vss 0 0
 
 ecm  cmbase 0 vcm 0 1
@@ -37,8 +38,14 @@ cldn outn vss 2p
 .control
 set num_threads=1
 
+* Operating point, kept to compare with the state the filter starts into
+op
+let op_core = @n.xdut.xbias.xgm1.nsg13_lv_nmos[ids]
+let op_vcm = v(vcm)
+let op_cm = (v(outp) + v(outn)) / 2
+
 * settle_us runs from the end of the ramp until the core current has risen
-* through half its 5 uA and the output common mode is within 10 mV of vcm.
+* through half its 2.4 uA and the output common mode is within 10 mV of vcm.
 * A bias that stays off crosses neither, so its measures fail and no figure
 * is printed.
 foreach ramp 1u 1m
@@ -53,7 +60,7 @@ foreach ramp 1u 1m
   let core = @n.xdut.xbias.xgm1.nsg13_lv_nmos[ids]
   let leg = @n.xdut.xbias.xsu_kick.nsg13_lv_nmos[ids] + abs(@n.xdut.xbias.xsu_up4.nsg13_lv_pmos[ids])
   let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
-  meas tran core_up when core=2.5u rise=last
+  meas tran core_up when core=1.2u rise=last
   meas tran cm_in when cm_error=10m fall=last
   let later = (core_up + cm_in + abs(core_up - cm_in)) / 2
   let settle_us = 1e6 * ((later - ramp_end) + abs(later - ramp_end)) / 2
@@ -62,6 +69,13 @@ foreach ramp 1u 1m
   let leg_pct = 100 * startup_leg_ua / core_ua
   let cm_error_mv = cm_error[length(cm_error) - 1] * 1e3
   print settle_us core_ua startup_leg_ua leg_pct cm_error_mv
+  if $ramp = 1u
+    let last = length(core) - 1
+    let op_core_error_pct = 100 * abs(core[last] - op1.op_core) / op1.op_core
+    let op_vcm_error_mv = 1e3 * abs(v(vcm)[last] - op1.op_vcm)
+    let op_cm_error_mv = 1e3 * abs((v(outp)[last] + v(outn)[last]) / 2 - op1.op_cm)
+    print op_core_error_pct op_vcm_error_mv op_cm_error_mv
+  end
 end
 
 * A 50 mV step of the input common mode, 60 us after a fast ramp, disturbs

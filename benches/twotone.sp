@@ -36,14 +36,12 @@ cldn  outn vss 2p
 .control
 set num_threads=1
 set cells = ( xa.xgm1 xa.xgm2 xa.xgm3 xa.xgm4 xb.xgm1 xb.xgm2 xb.xgm3 xb.xgm4 )
-set tails = ( xm_tailp xm_tailn )
-set loads = ( xm_loadp1 xm_loadp4 xm_loadn1 xm_loadn4 )
 save v(outp) v(outn)
 foreach cell $cells
-  foreach device $tails
+  foreach device xm_tailp xm_tailn xm_inp xm_inn xm_ncasp xm_ncasn xm_sinkp xm_sinkn
     save @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vds] @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vdss]
   end
-  foreach device $loads
+  foreach device xm_foldp xm_foldn xm_foldcp xm_foldcn xm_pcasp xm_pcasn
     save @n.xdut.{$cell}.{$device}.nsg13_lv_pmos[vds] @n.xdut.{$cell}.{$device}.nsg13_lv_pmos[vdss]
   end
 end
@@ -54,24 +52,49 @@ tran 20n 250u 0 20n
 let vout = v(outp) - v(outn)
 wrdata twotone.txt vout
 
-* Headroom, as the running minimum over every tail and load (the model
-* gives Vds and Vdsat of a PMOS as magnitudes)
+* Headroom, as running minima of Vds - Vdsat over each group of devices
+* (the model gives Vds and Vdsat of a PMOS as magnitudes)
 let tail = 10
-let load = 10
+let pair = 10
+let fold = 10
+let cascode = 10
+let sink = 10
 foreach cell $cells
-  foreach device $tails
+  foreach device xm_tailp xm_tailn
     let margin = @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vdss]
     let tail = (tail + margin - abs(tail - margin)) / 2
   end
-  foreach device $loads
+  foreach device xm_inp xm_inn
+    let margin = @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vdss]
+    let pair = (pair + margin - abs(pair - margin)) / 2
+  end
+  foreach device xm_foldp xm_foldn xm_foldcp xm_foldcn
     let margin = @n.xdut.{$cell}.{$device}.nsg13_lv_pmos[vds] - @n.xdut.{$cell}.{$device}.nsg13_lv_pmos[vdss]
-    let load = (load + margin - abs(load - margin)) / 2
+    let fold = (fold + margin - abs(fold - margin)) / 2
+  end
+  foreach device xm_pcasp xm_pcasn
+    let margin = @n.xdut.{$cell}.{$device}.nsg13_lv_pmos[vds] - @n.xdut.{$cell}.{$device}.nsg13_lv_pmos[vdss]
+    let cascode = (cascode + margin - abs(cascode - margin)) / 2
+  end
+  foreach device xm_ncasp xm_ncasn
+    let margin = @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vdss]
+    let cascode = (cascode + margin - abs(cascode - margin)) / 2
+  end
+  foreach device xm_sinkp xm_sinkn
+    let margin = @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vdss]
+    let sink = (sink + margin - abs(sink - margin)) / 2
   end
 end
 meas tran tail_margin min tail from=50u to=250u
-meas tran load_margin min load from=50u to=250u
+meas tran pair_margin min pair from=50u to=250u
+meas tran fold_margin min fold from=50u to=250u
+meas tran cascode_margin min cascode from=50u to=250u
+meas tran sink_margin min sink from=50u to=250u
 let tail_margin_mv = tail_margin * 1e3
-let load_margin_mv = load_margin * 1e3
-print tail_margin_mv load_margin_mv
+let pair_margin_mv = pair_margin * 1e3
+let fold_margin_mv = fold_margin * 1e3
+let cascode_margin_mv = cascode_margin * 1e3
+let sink_margin_mv = sink_margin * 1e3
+print tail_margin_mv pair_margin_mv fold_margin_mv cascode_margin_mv sink_margin_mv
 .endc
 .end

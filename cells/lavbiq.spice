@@ -4,9 +4,9 @@
 
 .subckt lavbiq vdd vss inp inn outp outn lo vcm
 
-xbias vdd vss nbias pbias vcm lavbiq_bias
-xa    vdd vss inp  inn  midp midn lo nbias pbias vcm lavbiq_biquad_a
-xb    vdd vss midp midn outp outn lo nbias pbias vcm lavbiq_biquad_b
+xbias vdd vss nbias pbias pcas ncas vcm lavbiq_bias
+xa    vdd vss inp  inn  midp midn lo nbias pbias pcas ncas vcm lavbiq_biquad_a
+xb    vdd vss midp midn outp outn lo nbias pbias pcas ncas vcm lavbiq_biquad_b
 
 * ----------------------------------------------------------------------
 * Wire loads
@@ -14,6 +14,8 @@ xb    vdd vss midp midn outp outn lo nbias pbias vcm lavbiq_biquad_b
 * Bias lines run the length of both biquads.
 cwire_nbias nbias vss 200f
 cwire_pbias pbias vss 200f
+cwire_pcas  pcas  vss 200f
+cwire_ncas  ncas  vss 200f
 cwire_vcm   vcm   vss 100f
 cwire_midp  midp  vss 30f
 cwire_midn  midn  vss 30f

@@ -2,22 +2,22 @@
 * lavbiq_biquad_a.spice  Gm-C biquad, Q 0.541, first section
 * ----------------------------------------------------------------------
 
-.subckt lavbiq_biquad_a vdd vss inp inn outp outn lo nbias pbias vcm
+.subckt lavbiq_biquad_a vdd vss inp inn outp outn lo nbias pbias pcas ncas vcm
 
 * ----------------------------------------------------------------------
 * Transconductors
 * ----------------------------------------------------------------------
 * Gm2 and Gm4 take their inputs crossed, so they feed back with inversion.
-xgm1 vdd vss inp  inn  n1p  n1n  cmfb1 nbias pbias lavbiq_gm
-xgm2 vdd vss outn outp n1p  n1n  cmfb1 nbias pbias lavbiq_gm
-xgm3 vdd vss n1p  n1n  outp outn cmfb2 nbias pbias lavbiq_gm
-xgm4 vdd vss outn outp outp outn cmfb2 nbias pbias lavbiq_gm
+xgm1 vdd vss inp  inn  n1p  n1n  cmfb1 nbias pbias pcas ncas lavbiq_gm
+xgm2 vdd vss outn outp n1p  n1n  cmfb1 nbias pbias pcas ncas lavbiq_gm
+xgm3 vdd vss n1p  n1n  outp outn cmfb2 nbias pbias pcas ncas lavbiq_gm
+xgm4 vdd vss outn outp outp outn cmfb2 nbias pbias pcas ncas lavbiq_gm
 
 * ----------------------------------------------------------------------
 * Common-mode feedback
 * ----------------------------------------------------------------------
-xcmfb1 vdd vss n1p  n1n  vcm cmfb1 nbias lavbiq_cmfb
-xcmfb2 vdd vss outp outn vcm cmfb2 nbias lavbiq_cmfb
+xcmfb1 vdd vss n1p  n1n  vcm cmfb1 nbias pcas lavbiq_cmfb
+xcmfb2 vdd vss outp outn vcm cmfb2 nbias pcas lavbiq_cmfb
 
 * ----------------------------------------------------------------------
 * Integrating capacitors
@@ -26,10 +26,10 @@ xcmfb2 vdd vss outp outn vcm cmfb2 nbias lavbiq_cmfb
 * Tuned at tt for a fitted pole of 192 kHz and Q 0.541, which takes
 * C1 = 18.3 pF and C2 = 5.8 pF in all with the cells, the common-mode
 * capacitors and the banks' off state counted.
-xc1p n1p  n1n  cap_cmim w=76.31u l=76.31u
-xc1n n1n  n1p  cap_cmim w=76.31u l=76.31u
-xc2p outp outn cap_cmim w=38.18u l=38.18u
-xc2n outn outp cap_cmim w=38.18u l=38.18u
+xc1p n1p  n1n  cap_cmim w=76.00u l=76.00u
+xc1n n1n  n1p  cap_cmim w=76.00u l=76.00u
+xc2p outp outn cap_cmim w=38.28u l=38.28u
+xc2n outn outp cap_cmim w=38.28u l=38.28u
 
 * Both nodes of this section are light, so 1 pF a side to ground brings
 * their common-mode load within a factor of three of the loaded output.
@@ -43,15 +43,22 @@ xcg2n outn vss cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------
 * Each bank equals its node's total, so lo halves the cutoff. Tuned at tt
 * for a fitted low-range pole of exactly half the high-range one.
-xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=78.18u lc=78.18u
-xbank2 vdd vss outp outn lo lavbiq_capbank wc=44.25u lc=44.25u
+xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=78.02u lc=78.02u
+xbank2 vdd vss outp outn lo lavbiq_capbank wc=43.36u lc=43.36u
 
 * ----------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------
-cwire_n1p  n1p  vss 40f
-cwire_n1n  n1n  vss 40f
-cwire_outp outp vss 40f
-cwire_outn outn vss 40f
+* Estimates for this section and its cells, which hold kit devices only:
+* 40 fF of own wiring, 20 fF for each cell output, the bank's switch wells
+* (0.4 fF per um of switch width) and 5 fF of its wiring, and the bottom
+* plate of the main capacitor (8 aF/um2). The banks' own bottom plates
+* follow the range and are left out.
+cwire_n1p   n1p   vss 160f
+cwire_n1n   n1n   vss 160f
+cwire_outp  outp  vss 106f
+cwire_outn  outn  vss 106f
+cwire_cmfb1 cmfb1 vss 20f
+cwire_cmfb2 cmfb2 vss 20f
 
 .ends lavbiq_biquad_a

@@ -2,22 +2,22 @@
 * lavbiq_biquad_b.spice  Gm-C biquad, Q 1.307, output section
 * ----------------------------------------------------------------------
 
-.subckt lavbiq_biquad_b vdd vss inp inn outp outn lo nbias pbias vcm
+.subckt lavbiq_biquad_b vdd vss inp inn outp outn lo nbias pbias pcas ncas vcm
 
 * ----------------------------------------------------------------------
 * Transconductors
 * ----------------------------------------------------------------------
 * Gm2 and Gm4 take their inputs crossed, so they feed back with inversion.
-xgm1 vdd vss inp  inn  n1p  n1n  cmfb1 nbias pbias lavbiq_gm
-xgm2 vdd vss outn outp n1p  n1n  cmfb1 nbias pbias lavbiq_gm
-xgm3 vdd vss n1p  n1n  outp outn cmfb2 nbias pbias lavbiq_gm
-xgm4 vdd vss outn outp outp outn cmfb2 nbias pbias lavbiq_gm
+xgm1 vdd vss inp  inn  n1p  n1n  cmfb1 nbias pbias pcas ncas lavbiq_gm
+xgm2 vdd vss outn outp n1p  n1n  cmfb1 nbias pbias pcas ncas lavbiq_gm
+xgm3 vdd vss n1p  n1n  outp outn cmfb2 nbias pbias pcas ncas lavbiq_gm
+xgm4 vdd vss outn outp outp outn cmfb2 nbias pbias pcas ncas lavbiq_gm
 
 * ----------------------------------------------------------------------
 * Common-mode feedback
 * ----------------------------------------------------------------------
-xcmfb1 vdd vss n1p  n1n  vcm cmfb1 nbias lavbiq_cmfb
-xcmfb2 vdd vss outp outn vcm cmfb2 nbias lavbiq_cmfb
+xcmfb1 vdd vss n1p  n1n  vcm cmfb1 nbias pcas lavbiq_cmfb
+xcmfb2 vdd vss outp outn vcm cmfb2 nbias pcas lavbiq_cmfb
 
 * ----------------------------------------------------------------------
 * Integrating capacitors
@@ -26,10 +26,10 @@ xcmfb2 vdd vss outp outn vcm cmfb2 nbias lavbiq_cmfb
 * Tuned at tt for a fitted pole of 192 kHz and Q 1.307, which takes
 * C1 = 7.0 pF and C2 = 15.1 pF in all with the cells, the common-mode
 * capacitors, the banks' off state and the 2 pF loads counted.
-xc1p n1p  n1n  cap_cmim w=45.09u l=45.09u
-xc1n n1n  n1p  cap_cmim w=45.09u l=45.09u
-xc2p outp outn cap_cmim w=66.24u l=66.24u
-xc2n outn outp cap_cmim w=66.24u l=66.24u
+xc1p n1p  n1n  cap_cmim w=46.09u l=46.09u
+xc1n n1n  n1p  cap_cmim w=46.09u l=46.09u
+xc2p outp outn cap_cmim w=64.55u l=64.55u
+xc2n outn outp cap_cmim w=64.55u l=64.55u
 
 * Only n1 is light here, because the output carries the 2 pF sampling loads.
 xcg1p n1p  vss cap_cmim w=25.8u l=25.8u
@@ -40,15 +40,7 @@ xcg1n n1n  vss cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------
 * Each bank equals its node's total, so lo halves the cutoff. Tuned at tt
 * for a fitted low-range pole of exactly half the high-range one.
-xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=48.07u lc=48.07u
-xbank2 vdd vss outp outn lo lavbiq_capbank wc=71.77u lc=71.77u
-
-* ----------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------
-cwire_n1p  n1p  vss 40f
-cwire_n1n  n1n  vss 40f
-cwire_outp outp vss 40f
-cwire_outn outn vss 40f
+xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=49.08u lc=49.08u
+xbank2 vdd vss outp outn lo lavbiq_capbank wc=68.82u lc=68.82u
 
 .ends lavbiq_biquad_b

@@ -4,13 +4,13 @@
 
 * The bank value is two cap_cmim of wc x lc, placed antiparallel so that each
 * side carries one bottom plate. lo = 1 connects the bank between p and n.
-.subckt lavbiq_capbank vdd vss p n lo wc=79.3u lc=79.3u
+.subckt lavbiq_capbank vdd vss p n lo wc=50u lc=50u
 
 * ---------------- sizes ----------------
 * Switch width follows the MIM area so that Ron C stays constant. 1 um per
 * 170 um2 was tuned for a loss angle of 0.27 deg at 100 kHz at slow_cold
 * (vcm 0.65 V), 0.41 deg if vcm falls to 0.60 V.
-.param wsw = {2*wc*lc/170u}
+.param wsw = {2*wc*lc/85u}
 .param ngsw = {max(2, 2*floor(wsw/10u + 0.5))}
 
 * ---------------- switch driver ----------------
@@ -32,15 +32,5 @@ xcbankn plate_n  plate_p  cap_cmim  w={wc}  l={lc}
 * part of the on-state leakage of p and n (250 pA at 0.5u/1u, 120 pA now).
 xmclp   plate_p  lob  vss  vss  sg13_lv_nmos  w=0.3u  l=3u
 xmcln   plate_n  lob  vss  vss  sg13_lv_nmos  w=0.3u  l=3u
-
-* ---------------- estimated parasitics ----------------
-* Bottom plate (Metal5) to substrate at 8 aF/um2, and the switch wells to
-* substrate at 0.4 fF per um of switch width, until the bank is extracted.
-cbottom_p  plate_p  vss  {wc*lc*8e-6}
-cbottom_n  plate_n  vss  {wc*lc*8e-6}
-cwell_p    p        vss  {wsw*0.4n}
-cwell_n    n        vss  {wsw*0.4n}
-cwire_p    p        vss  5f
-cwire_n    n        vss  5f
 
 .ends lavbiq_capbank

@@ -25,4 +25,4 @@ def test_every_cmfb_line_is_broken_once():
         assert text.count(f"vprobe_{tag} ") == 1
         assert text.count(f"iprobe_{tag} ") == 1
     assert text.count("lavbiq_cmfb") == 4
-    assert text.count("_amp nbias lavbiq_cmfb") == 4
+    assert text.count("_amp nbias pcas lavbiq_cmfb") == 4

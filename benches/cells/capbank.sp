@@ -1,6 +1,6 @@
 Lavbiq capacitor bank short bench
 * ----------------------------------------------------------------------
-* capbank_tt.sp  Bank alone, on and off, at 100 kHz
+* capbank.sp  Bank alone, on and off, at 100 kHz
 * ----------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
@@ -19,30 +19,28 @@ vsupply vdd 0 {vdd}
 vlo     lo  0 {lostate*vdd}
 
 * ---------------- common mode ----------------
-* vcm follows the corner through a replica of the pair device at 5 uA on a
-* 0.30 V tail drain, buffered by an ideal source.
-vtail   tail  0     0.30
-irep    0     gate  5u
-xmrep   gate  gate  tail  0  sg13_lv_nmos  w=15u  l=6u
-ecm     cm    0     gate  0  1
+* vcm comes from the bias cell, buffered so the drives do not load it.
+.include ../../cells/lavbiq_bias.spice
+xbias   vdd   0  nbias pbias pcas ncas vcm  lavbiq_bias
+ecm     cm    0  vcm   0  1
 
-* ---------------- largest bank, 18.9 pF ----------------
+* ---------------- largest bank, biquad A at n1 ----------------
 vpl   pl  cm  dc {-vswing}  ac 0.5  0
 vnl   nl  cm  dc {vswing}   ac 0.5  {cmphase}
-xlarge  vdd 0 pl nl lo  lavbiq_capbank  wc=79.3u  lc=79.3u
+xlarge  vdd 0 pl nl lo  lavbiq_capbank  wc=78.4u  lc=78.4u
 
-* ---------------- smallest bank, 5.6 pF ----------------
+* ---------------- smallest bank, biquad A at the output ----------------
 vps   ps  cm  dc {-vswing}  ac 0.5  0
 vns   ns  cm  dc {vswing}   ac 0.5  {cmphase}
-xsmall  vdd 0 ps ns lo  lavbiq_capbank  wc=43.2u  lc=43.2u
+xsmall  vdd 0 ps ns lo  lavbiq_capbank  wc=43.8u  lc=43.8u
 
 * ---------------- bare MIM references ----------------
 vrl   rl  0  dc 0  ac 1
-xcrl1 rl  0  cap_cmim  w=79.3u  l=79.3u
-xcrl2 0   rl cap_cmim  w=79.3u  l=79.3u
+xcrl1 rl  0  cap_cmim  w=78.4u  l=78.4u
+xcrl2 0   rl cap_cmim  w=78.4u  l=78.4u
 vrs   rs  0  dc 0  ac 1
-xcrs1 rs  0  cap_cmim  w=43.2u  l=43.2u
-xcrs2 0   rs cap_cmim  w=43.2u  l=43.2u
+xcrs1 rs  0  cap_cmim  w=43.8u  l=43.8u
+xcrs2 0   rs cap_cmim  w=43.8u  l=43.8u
 
 .control
 set num_threads=1
