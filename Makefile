@@ -2,15 +2,16 @@
 # Makefile  Lavbiq typical runs, tests and sign-off
 # ----------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/lavbiq.toml
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+CONFIG   := signoff/lavbiq.toml
 
-.PHONY: typical test pytest signoff plots probed clean
+.PHONY: typical test pytest signoff plots layout headroom clean
 
 # ----------------------------------------------------------------------
 # Filter at typical, both ranges
 # ----------------------------------------------------------------------
-typical:
+typical: layout
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) twotone --corner tt
 	signoff sim $(CONFIG) twotone_lo --corner tt
@@ -21,23 +22,35 @@ plots: typical
 	cp build/plots/response.png build/plots/twotone.png build/plots/twotone_lo.png doc/
 
 # ----------------------------------------------------------------------
+# Drawn biquad B
+# ----------------------------------------------------------------------
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/lavbiq_biquad_b.gds
+
+build/gds/lavbiq_biquad_b.gds: layout/biquad_b.py
+	klayout -zz -r layout/biquad_b.py -rd cell=lavbiq_biquad_b
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run signoff/biquad.toml; first=$$?; \
 	signoff run $(CONFIG); status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
-	exit $$status
+	[ $$first -eq 0 ] && exit $$status || exit $$first
 
 # ----------------------------------------------------------------------
 # Generated bench netlist
 # ----------------------------------------------------------------------
-probed:
-	$(PYTHON) benches/probed.py > benches/stability_probed.inc
+headroom:
+	$(PYTHON) benches/headroom.py > benches/twotone_headroom.inc
 
 clean:
 	rm -rf build

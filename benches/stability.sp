@@ -10,7 +10,6 @@ Lavbiq common-mode loop stability in both ranges
 .include ../cells/lavbiq_gm.spice
 .include ../cells/lavbiq_cmfb.spice
 .include ../cells/lavbiq_capbank.spice
-.include stability_probed.inc
 .param vdd=1.2
 
 vdd vdd 0 {vdd}

@@ -33,22 +33,29 @@ xdut  vdd vss inp inn outp outn vss vcm lavbiq
 cldp  outp vss 2p
 cldn  outn vss 2p
 
+* ----------------------------------------------------------------------
+* Headroom replicas
+* ----------------------------------------------------------------------
+* Each device of each transconductor has a replica at its operating point,
+* because the extracted biquad B cannot be asked for Vdsat by name.
+.include twotone_headroom.inc
+
 .control
 set num_threads=1
-set cells = ( xa.xgm1 xa.xgm2 xa.xgm3 xa.xgm4 xb.xgm1 xb.xgm2 xb.xgm3 xb.xgm4 )
+set cells = ( xa_xgm1 xa_xgm2 xa_xgm3 xa_xgm4 xb_xgm1 xb_xgm2 xb_xgm3 xb_xgm4 )
 save v(outp) v(outn)
 foreach cell $cells
-  foreach device xm_tailp xm_tailn xm_inp xm_inn xm_ncasp xm_ncasn xm_sinkp xm_sinkn
-    save @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vds] @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vdss]
+  foreach device tailp tailn inp inn ncasp ncasn sinkp sinkn
+    save @n.xr_{$cell}_{$device}.nsg13_lv_nmos[vds] @n.xr_{$cell}_{$device}.nsg13_lv_nmos[vdss]
   end
-  foreach device xm_foldp xm_foldn xm_foldcp xm_foldcn xm_pcasp xm_pcasn
-    save @n.xdut.{$cell}.{$device}.nsg13_lv_pmos[vds] @n.xdut.{$cell}.{$device}.nsg13_lv_pmos[vdss]
+  foreach device foldp foldn foldcp foldcn pcasp pcasn
+    save @n.xr_{$cell}_{$device}.nsg13_lv_pmos[vds] @n.xr_{$cell}_{$device}.nsg13_lv_pmos[vdss]
   end
 end
 
 * The filter settles within 50 us of the tones starting; the window then
 * holds whole periods of the 5 kHz tone spacing.
-tran 20n 250u 0 20n
+tran 40n 250u 0 40n
 let vout = v(outp) - v(outn)
 wrdata twotone.txt vout
 
@@ -60,28 +67,28 @@ let fold = 10
 let cascode = 10
 let sink = 10
 foreach cell $cells
-  foreach device xm_tailp xm_tailn
-    let margin = @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vdss]
+  foreach device tailp tailn
+    let margin = @n.xr_{$cell}_{$device}.nsg13_lv_nmos[vds] - @n.xr_{$cell}_{$device}.nsg13_lv_nmos[vdss]
     let tail = (tail + margin - abs(tail - margin)) / 2
   end
-  foreach device xm_inp xm_inn
-    let margin = @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vdss]
+  foreach device inp inn
+    let margin = @n.xr_{$cell}_{$device}.nsg13_lv_nmos[vds] - @n.xr_{$cell}_{$device}.nsg13_lv_nmos[vdss]
     let pair = (pair + margin - abs(pair - margin)) / 2
   end
-  foreach device xm_foldp xm_foldn xm_foldcp xm_foldcn
-    let margin = @n.xdut.{$cell}.{$device}.nsg13_lv_pmos[vds] - @n.xdut.{$cell}.{$device}.nsg13_lv_pmos[vdss]
+  foreach device foldp foldn foldcp foldcn
+    let margin = @n.xr_{$cell}_{$device}.nsg13_lv_pmos[vds] - @n.xr_{$cell}_{$device}.nsg13_lv_pmos[vdss]
     let fold = (fold + margin - abs(fold - margin)) / 2
   end
-  foreach device xm_pcasp xm_pcasn
-    let margin = @n.xdut.{$cell}.{$device}.nsg13_lv_pmos[vds] - @n.xdut.{$cell}.{$device}.nsg13_lv_pmos[vdss]
+  foreach device pcasp pcasn
+    let margin = @n.xr_{$cell}_{$device}.nsg13_lv_pmos[vds] - @n.xr_{$cell}_{$device}.nsg13_lv_pmos[vdss]
     let cascode = (cascode + margin - abs(cascode - margin)) / 2
   end
-  foreach device xm_ncasp xm_ncasn
-    let margin = @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vdss]
+  foreach device ncasp ncasn
+    let margin = @n.xr_{$cell}_{$device}.nsg13_lv_nmos[vds] - @n.xr_{$cell}_{$device}.nsg13_lv_nmos[vdss]
     let cascode = (cascode + margin - abs(cascode - margin)) / 2
   end
-  foreach device xm_sinkp xm_sinkn
-    let margin = @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$cell}.{$device}.nsg13_lv_nmos[vdss]
+  foreach device sinkp sinkn
+    let margin = @n.xr_{$cell}_{$device}.nsg13_lv_nmos[vds] - @n.xr_{$cell}_{$device}.nsg13_lv_nmos[vdss]
     let sink = (sink + margin - abs(sink - margin)) / 2
   end
 end

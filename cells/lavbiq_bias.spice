@@ -70,10 +70,10 @@ xpb_p    pbf    pbias  vdd  vdd  sg13_lv_pmos w=28u  l=5u ng=2
 * leaves the folding sources their Vdsat and a margin at every corner. The
 * ncas diode has the length of the cascode it biases, so thresholds cancel.
 xpc_n    pcas   nbias  vss  vss  sg13_lv_nmos w=20u  l=15u ng=2
-xpc_r    pca    pcas   vss       rppd         w=1u   l=295u
+xpc_r    pca    pcas   vss       rppd         w=1u   l=280u
 xpc_p    pca    pca    vdd  vdd  sg13_lv_pmos w=28u  l=5u ng=2
 xnc_p    ncas   pg     vdd  vdd  sg13_lv_pmos w=28u  l=5u ng=2
-xnc_n    ncas   ncas   vss  vss  sg13_lv_nmos w=1u   l=3u
+xnc_n    ncas   ncas   vss  vss  sg13_lv_nmos w=1.15u l=3u
 
 * ---------------------------------------------------------------------------
 * vcm replica
@@ -83,7 +83,7 @@ xnc_n    ncas   ncas   vss  vss  sg13_lv_nmos w=1u   l=3u
 * and so rises with temperature together with the tails' Vdsat.
 xvcm_p   vcm    pg     vdd    vdd  sg13_lv_pmos w=28u  l=5u ng=2
 xvcm_pr  vcm    vcm    tdrain vss  sg13_lv_nmos w=12u  l=3u ng=2
-xvcm_r   tdrain vss    vss         rppd         w=1u   l=420u
+xvcm_r   tdrain vss    vss         rppd         w=1u   l=395u
 xcvcm    vcm    vss                cap_cmim     w=26u  l=26u      $ 1 pF decoupling
 
 .ends lavbiq_bias

@@ -26,10 +26,10 @@ xcmfb2 vdd vss outp outn vcm cmfb2 nbias pcas lavbiq_cmfb
 * Tuned at tt for a fitted pole of 192 kHz and Q 0.541, which takes
 * C1 = 18.3 pF and C2 = 5.8 pF in all with the cells, the common-mode
 * capacitors and the banks' off state counted.
-xc1p n1p  n1n  cap_cmim w=76.00u l=76.00u
-xc1n n1n  n1p  cap_cmim w=76.00u l=76.00u
-xc2p outp outn cap_cmim w=38.28u l=38.28u
-xc2n outn outp cap_cmim w=38.28u l=38.28u
+xc1p n1p  n1n  cap_cmim w=75.94u l=75.94u
+xc1n n1n  n1p  cap_cmim w=75.94u l=75.94u
+xc2p outp outn cap_cmim w=38.13u l=38.13u
+xc2n outn outp cap_cmim w=38.13u l=38.13u
 
 * Both nodes of this section are light, so 1 pF a side to ground brings
 * their common-mode load within a factor of three of the loaded output.
@@ -43,8 +43,8 @@ xcg2n outn vss cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------
 * Each bank equals its node's total, so lo halves the cutoff. Tuned at tt
 * for a fitted low-range pole of exactly half the high-range one.
-xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=78.02u lc=78.02u
-xbank2 vdd vss outp outn lo lavbiq_capbank wc=43.36u lc=43.36u
+xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=77.94u lc=77.94u
+xbank2 vdd vss outp outn lo lavbiq_capbank wc=43.38u lc=43.38u
 
 * ----------------------------------------------------------------------
 * Wire loads

@@ -26,10 +26,10 @@ xcmfb2 vdd vss outp outn vcm cmfb2 nbias pcas lavbiq_cmfb
 * Tuned at tt for a fitted pole of 192 kHz and Q 1.307, which takes
 * C1 = 7.0 pF and C2 = 15.1 pF in all with the cells, the common-mode
 * capacitors, the banks' off state and the 2 pF loads counted.
-xc1p n1p  n1n  cap_cmim w=46.09u l=46.09u
-xc1n n1n  n1p  cap_cmim w=46.09u l=46.09u
-xc2p outp outn cap_cmim w=64.55u l=64.55u
-xc2n outn outp cap_cmim w=64.55u l=64.55u
+xc1p n1p  n1n  cap_cmim w=44.57u l=44.57u
+xc1n n1n  n1p  cap_cmim w=44.57u l=44.57u
+xc2p outp outn cap_cmim w=63.34u l=63.34u
+xc2n outn outp cap_cmim w=63.34u l=63.34u
 
 * Only n1 is light here, because the output carries the 2 pF sampling loads.
 xcg1p n1p  vss cap_cmim w=25.8u l=25.8u
@@ -40,7 +40,7 @@ xcg1n n1n  vss cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------
 * Each bank equals its node's total, so lo halves the cutoff. Tuned at tt
 * for a fitted low-range pole of exactly half the high-range one.
-xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=49.08u lc=49.08u
-xbank2 vdd vss outp outn lo lavbiq_capbank wc=68.82u lc=68.82u
+xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=48.35u lc=48.35u
+xbank2 vdd vss outp outn lo lavbiq_capbank wc=68.11u lc=68.11u
 
 .ends lavbiq_biquad_b

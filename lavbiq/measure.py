@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------
 """Measurements that the benches make outside ngspice.
 
-Run as ``python3 -m lavbiq.measure twotone FILE ...`` or ``... ac FILE`` from a
-bench's post step; each prints ``name = value`` lines.
+Run as ``python3 -m lavbiq.measure twotone FILE ...``, ``... ac FILE`` or
+``... section FILE`` from a bench's post step; each prints ``name = value``
+lines.
 """
 
 import argparse
@@ -174,6 +175,24 @@ def _twotone(arguments):
         _print("gain_db", 20 * math.log10(result[key] / arguments.amplitude))
 
 
+def section(frequency, source, output):
+    """(K, f0 in Hz, Q) of the section from source to output.
+
+    The fit stops where the section has fallen 20 dB below its DC gain, so
+    that poles far above the section do not pull it.
+    """
+    from .fit import fit_biquad
+
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(output, dtype=complex) / np.asarray(source, dtype=complex)
+    if not np.all(np.isfinite(ratio)):
+        raise MeasurementError("the section response is not finite")
+    below = np.nonzero(np.abs(ratio) < 0.1 * np.abs(ratio[0]))[0]
+    if below.size == 0:
+        raise MeasurementError("the section never falls 20 dB, so it is not a low-pass")
+    return fit_biquad(frequency, ratio, upper=frequency[below[0]])
+
+
 def _ac(arguments):
     data = read_columns(arguments.file, 3 * len(arguments.names))
     for index, name in enumerate(arguments.names):
@@ -182,6 +201,21 @@ def _ac(arguments):
             raise MeasurementError(f"{arguments.file}: the sweeps do not share one frequency axis")
         deviation, _ = butterworth_deviation(columns[:, 0], columns[:, 1] + 1j * columns[:, 2])
         _print(f"bw_dev_{name}_db", deviation)
+
+
+def _section(arguments):
+    names = arguments.names
+    data = read_columns(arguments.file, 6 * len(names))
+    for index, name in enumerate(names):
+        columns = data[:, 6 * index:6 * index + 6]
+        if not (np.array_equal(columns[:, 0], data[:, 0]) and np.array_equal(columns[:, 3], data[:, 0])):
+            raise MeasurementError(f"{arguments.file}: the sweeps do not share one frequency axis")
+        source = columns[:, 1] + 1j * columns[:, 2]
+        output = columns[:, 4] + 1j * columns[:, 5]
+        gain, f0, quality = section(data[:, 0], source, output)
+        _print(f"q_{name}", quality)
+        _print(f"f0_{name}_khz", f0 / 1e3)
+        _print(f"k_{name}", gain)
 
 
 def main(argv=None):
@@ -195,13 +229,16 @@ def main(argv=None):
     sweep = commands.add_parser("ac", help="Butterworth deviation from frequency, real, imaginary columns")
     sweep.add_argument("file")
     sweep.add_argument("--names", nargs="+", required=True, help="one name a response, in column order")
+    fit = commands.add_parser("section", help="Q, pole and gain of a section from its source and output columns")
+    fit.add_argument("file")
+    fit.add_argument("--names", nargs="+", required=True, help="one name a source and output pair, in column order")
     arguments = parser.parse_args(argv)
 
     # a bench's post step names files in its run folder
     beside = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.file)
     if os.path.exists(beside):
         arguments.file = beside
-    (_twotone if arguments.command == "twotone" else _ac)(arguments)
+    {"twotone": _twotone, "ac": _ac, "section": _section}[arguments.command](arguments)
     return 0
 
 

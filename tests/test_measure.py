@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lavbiq.measure import (MeasurementError, butterworth_deviation, cutoff, main, read_columns,
+from lavbiq.measure import (MeasurementError, butterworth_deviation, cutoff, main, read_columns, section,
                             tone_phasors, two_tone)
 
 CASES = Path(__file__).parent / "cases"
@@ -208,3 +208,62 @@ def test_ac_command_refuses_two_frequency_axes(tmp_path):
     np.savetxt(path, np.column_stack((frequency, high.real, high.imag, frequency * 1.01, high.real, high.imag)))
     with pytest.raises(MeasurementError, match="frequency axis"):
         main(["ac", str(path), "--names", "hi", "lo"])
+
+
+# ----------------------------------------------------------------------
+# Section fit
+# ----------------------------------------------------------------------
+
+def lossy_section(frequency, quality, pole, gain=0.975):
+    s = 2j * np.pi * np.asarray(frequency)
+    omega = 2 * np.pi * pole
+    return gain * omega ** 2 / (s * s + s * omega / quality + omega ** 2)
+
+
+def test_section_recovers_the_stage_between_two_nodes():
+    frequency = np.logspace(3, 7, 301)
+    first = lossy_section(frequency, 0.5412, 192e3)
+    second = first * lossy_section(frequency, 1.3066, 190e3, gain=0.97)
+    gain, pole, quality = section(frequency, first, second)
+    assert (gain, pole, quality) == pytest.approx((0.97, 190e3, 1.3066), rel=1e-4)
+
+
+def test_section_taken_the_wrong_way_round_is_refused():
+    # the inverse of a low-pass never falls 20 dB, so it cannot pass as one
+    frequency = np.logspace(3, 7, 301)
+    first = lossy_section(frequency, 0.5412, 192e3)
+    second = first * lossy_section(frequency, 1.3066, 192e3)
+    with pytest.raises(MeasurementError, match="never falls"):
+        section(frequency, second, first)
+
+
+@pytest.mark.parametrize("quality", [1.25, 1.36])
+def test_section_q_error_of_four_percent_is_seen(quality):
+    frequency = np.logspace(3, 7, 301)
+    source = lossy_section(frequency, 0.5412, 192e3)
+    _, _, found = section(frequency, source, source * lossy_section(frequency, quality, 192e3))
+    assert found == pytest.approx(quality, rel=1e-4)
+    assert abs(found / 1.3066 - 1) > 0.04
+
+
+def test_section_command_prints_both_ranges(tmp_path, capsys):
+    frequency = np.logspace(3, 7, 301)
+    columns = [frequency]
+    for pole, quality in ((192e3, 1.3066), (96e3, 1.30)):
+        source = lossy_section(frequency, 0.5412, pole)
+        output = source * lossy_section(frequency, quality, pole)
+        columns += [source.real, source.imag, frequency, output.real, output.imag, frequency]
+    path = tmp_path / "sections.txt"
+    np.savetxt(path, np.column_stack(columns[:-1]))
+    main(["section", str(path), "--names", "hi", "lo"])
+    lines = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
+    assert float(lines["q_hi"]) == pytest.approx(1.3066, rel=1e-4)
+    assert float(lines["f0_lo_khz"]) == pytest.approx(96.0, rel=1e-4)
+    assert float(lines["q_lo"]) == pytest.approx(1.30, rel=1e-4)
+
+
+def test_section_command_fails_on_garbled_file():
+    run = subprocess.run([sys.executable, "-m", "lavbiq.measure", "section", str(CASES / "garbled_section.txt"),
+                          "--names", "hi"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "not a number" in run.stderr

@@ -6,7 +6,6 @@ Lavbiq bias generator short bench
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 .option method=gear reltol=1e-4
 .param vdd=1.2
 .param tramp=1u

@@ -6,7 +6,6 @@ Lavbiq capacitor bank short bench
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 .param vdd=1.2
 .include ../../cells/lavbiq_capbank.spice
 

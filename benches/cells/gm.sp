@@ -6,7 +6,6 @@ Lavbiq transconductor and CMFB amplifier at one integrating node
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 .option method=gear reltol=1e-4
 .param vdd=1.2
 .include ../../cells/lavbiq_bias.spice

@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------
+# test_stability.py  CMFB loop probes of the stability bench
+# ----------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
+import stability  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def probed_b(text):
+    lines = stability.subcircuits(text)["lavbiq_biquad_b"]
+    return stability.probed(lines, "b", stability.amplifiers(stability.BIQUADS["b"][1]))
+
+
+def test_schematic_lines_are_broken_once_each():
+    text = "\n".join(stability.probed_netlist(""))
+    for tag in ("a1", "a2", "b1", "b2"):
+        assert text.count(f"vprobe_{tag} ") == 1
+        assert text.count(f"iprobe_{tag} ") == 1
+    assert text.count("_amp nbias pcas lavbiq_cmfb") == 4
+    assert "lavbiq_probed" in text
+
+
+def test_extracted_amplifier_devices_move_and_loads_stay():
+    body, tags = probed_b((CASES / "extracted_biquad_b.spice").read_text())
+    devices = {line.split()[0]: line.split() for line in body if line.startswith(("X", "C"))}
+    assert tags == ["b1", "b2"]
+    assert devices["X1"][1] == "cmfb1_amp"
+    assert devices["X2"][2] == "cmfb1_amp"
+    assert devices["X3"][1] == "cmfb1_amp"
+    assert devices["X6"][1] == "cmfb2_amp"
+    assert devices["X4"][2] == "cmfb1" and devices["X5"][2] == "cmfb1" and devices["X7"][2] == "cmfb2"
+    assert devices["Cw1"][1] == "cmfb1"
+    assert body[0].startswith(".subckt lavbiq_biquad_b_probed ")
+    assert body[-1] == ".ends lavbiq_biquad_b_probed"
+    assert "vprobe_b1 cmfb1 cmfb1_amp dc 0 ac {probe_v_b1}" in body
+
+
+def test_the_netlist_biquad_b_replaces_its_schematic():
+    text = "\n".join(stability.probed_netlist((CASES / "extracted_biquad_b.spice").read_text()))
+    assert "X3 cmfb1_amp vcm xcmfb1_srcr" in text
+    assert text.count("subckt lavbiq_biquad_b_probed") == 1
+
+
+def test_a_line_that_no_amplifier_drives_is_refused():
+    text = (CASES / "extracted_biquad_b.spice").read_text().replace("xcmfb2_srcr", "net_9_9")
+    with pytest.raises(stability.ProbeError, match="cmfb2"):
+        probed_b(text)
+
+
+def test_only_figure_lines_are_figures():
+    assert stability.FIGURE.match("pm_deg = 7.0128e+01").group(1, 2) == ("pm_deg", "7.0128e+01")
+    assert stability.FIGURE.match("fc_a1_hi            =  5.2737e+05")
+    assert not stability.FIGURE.match("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000")
+    assert not stability.FIGURE.match("pm_deg = nan")
+
+
+def test_outside_signoff_it_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    run = subprocess.run([sys.executable, "benches/stability.py"], cwd=ROOT, env=environment,
+                         capture_output=True, text=True)
+    assert run.returncode == 2
+    assert "SIGNOFF_NETLIST" in run.stderr
