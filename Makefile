@@ -17,9 +17,10 @@ typical: layout
 	signoff sim $(CONFIG) twotone_lo --corner tt
 	$(PYTHON) -m lavbiq.plots build/signoff build/plots
 
-# The datasheet's plots come from the typical runs.
+# The datasheet's plots come from the typical runs and the drawn biquad.
 plots: typical
 	cp build/plots/response.png build/plots/twotone.png build/plots/twotone_lo.png doc/
+	klayout -zz -r layout/picture.py -rd gds=build/gds/lavbiq_biquad_b.gds -rd png=doc/biquad_b_layout.png
 
 # ----------------------------------------------------------------------
 # Drawn biquad B

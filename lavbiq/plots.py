@@ -39,7 +39,7 @@ def response_plot(path, out):
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Gain (dB)")
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(title="schematic, tt; dotted: Butterworth", fontsize=8, title_fontsize=8)
+    axis.legend(title="biquad B extracted, tt; dotted: Butterworth", fontsize=8, title_fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
@@ -75,9 +75,9 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     response_plot(build / RUNS["ac"], out / "response.png")
     spectrum_plot(build / RUNS["twotone"], WINDOWS["twotone"], out / "twotone.png",
-                  "Output spectrum, 95 and 100 kHz at 80 mV each, high range (schematic, tt)")
+                  "Output spectrum, 95 and 100 kHz at 80 mV each, high range (biquad B extracted, tt)")
     spectrum_plot(build / RUNS["twotone_lo"], WINDOWS["twotone_lo"], out / "twotone_lo.png",
-                  "Output spectrum, 47.5 and 50 kHz at 80 mV each, low range (schematic, tt)")
+                  "Output spectrum, 47.5 and 50 kHz at 80 mV each, low range (biquad B extracted, tt)")
     for name in ("response", "twotone", "twotone_lo"):
         print(f"wrote {out / name}.png")
     return 0
