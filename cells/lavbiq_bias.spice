@@ -31,7 +31,7 @@ xmir2    pg  pg  vdd vdd  sg13_lv_pmos w=28u  l=5u ng=2
 * It watched vcm before, which left 1.5 % of the core current in the leg at
 * fast, where vcm is 0.45 V.
 xsu_run  run pg  vdd vdd  sg13_lv_pmos w=14u  l=5u           $ one P unit
-xsu_rdn  run vdd vss vss  sg13_lv_nmos w=0.3u l=120u         $ 0.3 uA at most, under the P unit
+xsu_rdn  run vdd vss vss  sg13_lv_nmos w=0.3u l=120u         $ weaker than the P unit
 xsu_up1  su1 run vdd vdd  sg13_lv_pmos w=0.3u l=50u
 xsu_up2  su2 run su1 vdd  sg13_lv_pmos w=0.3u l=50u
 xsu_up3  su3 run su2 vdd  sg13_lv_pmos w=0.3u l=50u

@@ -23,9 +23,9 @@ xcmfb2 vdd vss outp outn vcm cmfb2 nbias pcas lavbiq_cmfb
 * Integrating capacitors
 * ----------------------------------------------------------------------
 * Each is two antiparallel halves, so both sides carry one bottom plate.
-* Tuned at tt for a fitted pole of 192 kHz and Q 0.541, which takes
-* C1 = 18.3 pF and C2 = 5.8 pF in all with the cells, the common-mode
-* capacitors and the banks' off state counted.
+* Tuned at tt from a second-order fit of the section for a pole of
+* 192.4 kHz and Q 0.5412, with the cells, the common-mode capacitors, the
+* banks' off state and the wire loads counted.
 xc1p n1p  n1n  cap_cmim w=75.94u l=75.94u
 xc1n n1n  n1p  cap_cmim w=75.94u l=75.94u
 xc2p outp outn cap_cmim w=38.13u l=38.13u

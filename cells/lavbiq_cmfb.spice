@@ -5,9 +5,9 @@
 .subckt lavbiq_cmfb vdd vss outp outn vcm cmfb nbias pcas
 
 * ---- common-mode sensing -----------------------------------------------------
-* 2.0 Mohm a side at tt, a differential loss of 2.1 % of Gm, so that the
-* two cells and the sensing together stay under 5 % at each node.
-* Thirty segments a side, interleaved in the layout.
+* 2.0 Mohm a side at tt, most of the 2.5 % node loss. It follows Gm over
+* the corners, because both rest on rppd. Thirty segments a side, as the
+* layout interleaves them.
 xr_sensep1   outp     sensep1  vss  rppd  w=0.5u l=130u
 xr_sensep2   sensep1  sensep2  vss  rppd  w=0.5u l=130u
 xr_sensep3   sensep2  sensep3  vss  rppd  w=0.5u l=130u
@@ -89,9 +89,10 @@ xm_tailr    srcr   nbias  vss    vss sg13_lv_nmos w=20u l=15u ng=2
 
 * ---- loads -------------------------------------------------------------------
 * Two P units a side under a cascode on pcas, a copy of the folding source
-* and its cascode, so that at balance the cmfb unit of each cell side carries
-* half the amplifier's side current at the folding node's Vds. Plain diodes sit at a larger Vds, and the
-* folding sources near their Vdsat then left the nodes 15 mV below vcm.
+* and its cascode, so that at balance the cmfb unit of each cell side
+* carries half the amplifier's side current at the folding node's Vds.
+* Plain diodes sit at a larger Vds, and with the folding sources near
+* their Vdsat the nodes then settled 15 mV below vcm.
 xm_diode    cmfbu  cmfb   vdd    vdd sg13_lv_pmos w=28u l=5u ng=2
 xm_diodec   cmfb   pcas   cmfbu  vdd sg13_lv_pmos w=10u l=1u
 xm_balance  balu   bal    vdd    vdd sg13_lv_pmos w=28u l=5u ng=2

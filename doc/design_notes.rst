@@ -2,10 +2,39 @@
 Lavbiq design notes
 =====================
 
-1. Failures met and their fixes
-===============================
+1. Folded transconductor and drawn biquad B
+===========================================
 
-Each failure below was met while the first transistor cut was built. Figures are schematic, from the block's own short bench in ``benches/cells/`` or from the filter benches run by hand at tt, unless the item says otherwise.
+Each failure below was met while the transconductor was folded, the corners were closed and biquad B was drawn. Figures are schematic, from ``signoff sim`` of the filter benches or of the block benches in ``benches/cells/`` at the corner named, unless the item says extracted.
+
+1. **Folding sources in the triode region at every corner.** The first ``pcas`` came from a 2u/2u PMOS diode, which put the folding node 143 mV below vdd at tt, 20 mV inside the sources' Vdsat. A narrower diode moved the shortfall into the cascode at ``slow`` (-86 mV), because a strongly inverted diode's Vsg grows faster with temperature than the sources' Vdsat. ``pcas`` is now a folding source replica, diode connected, less the drop on an rppd resistor. The folding margin then spread over 22 mV across the corners instead of 38 mV.
+
+2. **Node common mode 15 mV below vcm.** The CMFB error amplifier's common tail ran in the triode region (Vds 160 mV against a Vdsat of 169 mV), so the amplifier's halves carried 2.14 and 2.44 uA at balance. The error pair is now made of the input pair's 6 um fingers at its current density, on split tails with the degeneration between the sources, so the tails sit at the cells' tail drain voltage and the resistor carries no DC current. The remaining error, up to 9 mV at ``fast_hot``, came from the pbias reference, whose single N unit sat at a different Vds from the tails and sinks it stands for, so the P units ran 1 % short. The reference is now a copy of one output column, with a tail-like and a sink-like N unit under their own cascodes and the P units under a cascode on ``pcas``. The error fell below 1 mV at every corner.
+
+3. **CMFB phase margin of 40 deg at fast.** Two 14u/5u units a side in each of two cells hung on each ``cmfb`` line, about 3 pF of gate against the 22 uS of the amplifier's diode, a pole near 1.2 MHz at the loop crossover. One unit a side is now on ``cmfb``, a mirror ratio of one half, which lowers both the pole's load and the loop gain. The margin rose to 68 deg at ``fast``. Larger grounded capacitors at the light nodes (2 pF a side) gave only 55 deg and were not kept.
+
+4. **Output conductance of 0.27 to 0.36 % of Gm.** A current split at the output showed 57 nS on the NMOS side against 9 nS on the PMOS side. The 10u/1u NMOS cascode had a gds of 4.5 uS at its 0.3 V Vds. A 30u/3u cascode brought the cell to 0.20 % at tt, which lowered the drift of node loss, and so of Q, over the corners.
+
+5. **Butterworth deviation of 0.29 dB at tt with the sections tuned exactly, 0.48 dB at slow.** The cell's Gm lagged 1.2 deg at 1 MHz, shared between the pair's Cgs against the degeneration resistor (0.66 deg) and the folding node (0.56 deg). A lossy biquad model with a Gm pole at 47 MHz gives the same fit residuals (-0.02 dB in band, +0.1 dB above the pole), so the lag, not the capacitor ratios, set the deviation. Smaller folding-node devices changed the lag by less than 0.1 deg. Two 75 fF cap_cmim across the degeneration resistor cancel the lag to within 0.1 deg at 1 MHz at ``tt``, ``slow`` and ``fast``, because their R C grows at the corners where the MOS poles slow. The deviation fell to 0.015 dB at tt and at most 0.17 dB at the corners.
+
+6. **Low-range Butterworth deviation of 0.35 dB and ratio 0.495 at slow_cold.** vcm is 0.50 V there, so the PMOS bank switches were near their threshold. An NMOS switch in parallel cured it, but its off-state leakage at ``fast_hot`` (0.2 and 0.5 um long) lowered the high-range K from 0.974 to 0.961, so it was removed. The PMOS switches are twice as wide instead, which leaves 0.08 dB at ``slow_cold``. The bank alone at ``slow_cold`` still shows 5.5 deg of loss angle with a plate 95 mV below vcm (``benches/cells/capbank.sp``), which the low-range two-tone run there reads as -48.7 dBc.
+
+7. **DC operating point through ngspice's transient fallback (design review R13).** The cause had two parts. On the first cut, the filter with an ideal bias converged at ``slow_cold`` and the filter with its own bias did not, and it converged once either the core's cascode gate or the start-up's sensing was taken off vcm. Both watched vcm, which the core itself makes, so the continuation met a turning point. The core is now cascoded from itself and the start-up watches its own node (item 8). The second part appeared with the resistors drawn as series segments. ngspice then reported singular matrices at the inner nodes of the rppd segments and failed again, even with an ideal bias. A 1e12 ohm shunt on every node (``rshunt`` in the options of both configurations) removes them. The operating point now converges at every corner and crossing, and agrees with the settled start-up transient to 1.4e-5 % in core current (rows ``op_core``, ``op_common_mode``).
+
+8. **Start-up leg current of 1.5 % of the core at fast.** The pull-up chain's gates sat on vcm, which is 0.45 V at ``fast`` and leaves the chain on. The chain now watches ``run``, a node that one P unit of the core mirror pulls to vdd against a weak pull-down once the core runs. The leg falls to 0.37 % at ``fast_hot`` and less elsewhere.
+
+9. **Cascode headroom of -29 mV at slow and -12 mV at ss with bcs passives at 1.08 V and 85 C.** The output column has about 0.2 V of slack at 1.08 V and 85 C, and the replicas that place vcm and the folding node gave most of it to the tails. The N and P units were widened twice (to 10u/15u and 14u/5u) to lower their Vdsat, the tail drain resistor and the ``pcas`` drop were shortened, and the ``ncas`` diode was widened. Every headroom figure is now positive at the five corners and the five crossings, the lowest being 12 mV at the folding sources at ``slow_cold``.
+
+10. **IM3 of -44 dBc at slow_cold.** The constant-gm bias gives the pair two thirds of its current there while the signal current follows rppd. A tail margin of 50 mV instead of 14 mV changed IM3 by 0.5 dB only, so the pair itself was the cause. One more finger and one more N unit (7.2 uA a side at 27 C) gave -49.6 dBc at ``slow_cold`` for 19 uA more supply current.
+
+11. **Cutoff 3 % low and ratio 0.504 with biquad B extracted.** The drawn wiring adds 3.0 % to C1 and 2.4 % to C2 of biquad B (extraction). The capacitors of both biquads were tuned again from section fits with B extracted, by changing the square devices of the schematics and the targets of the layout's unit arrays together.
+
+12. **Bench traps.** signoff does not rename probes for an extracted block, and inner nets there join the levels with ``_`` (``xdut.xb.xgm3_sp``). The node between sink and cascode has no name in the extraction, and devices are renumbered, so the two-tone bench copies each device as a replica driven by the node voltages it sees, the sink and cascode as one stack. ngspice numbers its plots across analyses, so figures of the block benches are printed in the plot that made them.
+
+2. First transistor cut
+=======================
+
+The items below were met while the first cut was built. Its transconductor, with the pair's drain at the output and cross-coupled slivers, has since been replaced (section 1), so the figures describe that cut.
 
 1. **Transconductor output conductance of 3.1 % of Gm (2.7 to 3.5 % over the corners).** The pair's gate and drain sit at the same common mode, so its Vds equals its Vgs and the drain-induced threshold shift leaves a gds near 0.025 gm. Degeneration does not take it below that share, longer pairs (L from 6 to 24 um) only moved gds from 1.93 to 1.39 uS, and a cascode does not fit because the output common mode equals the input one. A 1u/7u sliver beside each pair device, gated by the opposite output, cancelled it to within 0.4 % (``gm_tt.sp``). Item 9 halved the sliver again.
 
@@ -31,44 +60,49 @@ Each failure below was met while the first transistor cut was built. Figures are
 
 12. **Bench traps.** ngspice reads ``$cell.`` in a vector name as a variable named ``cell.``, so the headroom loop writes ``{$cell}``. ``meas ... avg v(a,b)`` is refused, so the offset is measured on a ``let`` vector. ``echo`` drops the spaces around ``=`` in text that holds "gnd", so the bank bench prints those figures through a variable.
 
-2. Range bank at slow_cold
+3. Range bank at slow_cold
 ==========================
 
-The bank was run alone in both states at slow_cold (ss, wcs passives, 1.08 V, -40 C) with ``benches/cells/capbank_tt.sp``, its model, temperature and supply lines changed by hand. This is a schematic run with the bank's estimated parasitics. The largest bank is close to the one at n1 of biquad A (18.2 pF at typical), the smallest to the one at the output of biquad A.
+The bank was run alone in both states with ``benches/cells/capbank.sp`` through ``signoff sim`` (schematic), vcm taken from the bias cell. The banks are close to the largest and smallest of the filter, both in biquad A.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Largest bank
-     - Smallest bank
-   * - Reference, two bare cap_cmim (pF)
-     - 20.7726
-     - 6.1710
+     - tt, largest
+     - slow_cold, largest
+     - slow_cold, smallest
+   * - Two bare cap_cmim (pF)
+     - 18.465
+     - 20.304
+     - 6.343
    * - Differential capacitance, on (pF)
-     - 20.7721
-     - 6.1709
-   * - Phase error on, 100 kHz (deg)
-     - 0.267
-     - 0.268
-   * - Phase error on, p and n 95 mV apart (deg)
-     - 0.387
-     - 0.388
-   * - Differential capacitance, off (pF)
-     - below 1e-6
-     - below 1e-7
-   * - Grounded capacitance a side, on (fF)
-     - 251.5
-     - 79.1
-   * - Grounded capacitance a side, off (fF)
-     - 101.8
-     - 34.1
+     - 18.465
+     - 20.301
+     - 6.342
+   * - Loss angle on, 100 kHz (deg)
+     - 0.22
+     - 0.74
+     - 0.74
+   * - Loss angle on, a plate 95 mV below vcm (deg)
+     - 0.41
+     - 5.52
+     - 5.51
+   * - Differential capacitance off, share of on (%)
+     - below 1e-4
+     - below 1e-4
+     - below 1e-5
+   * - Grounded capacitance a side, on and off (fF)
+     - 307, 169
+     - 259, 141
+     - 82, 44
 
-The bank doubles its node when on and vanishes from it when off, so the clamps sit on the right plates. It adds about 150 fF a side more to ground when on than off, which is about 0.4 % of the node and is taken up by the tuning of item 10.
+The bank doubles its node when on and vanishes from it when off, so the clamps sit on the right plates (design review R7).
 
-3. Open points
+4. Open points
 ==============
 
-- At slow_cold the operating point of the ``ac`` bench converges only through ngspice's transient fallback, which ``signoff`` notes. The figures there agree with the other corners, but the cause has not been found.
-- vcm is 0.59 V at tt, not the 0.64 V first assumed, because long NMOS devices have a low threshold in this kit. It runs from 0.56 V (fast) to 0.65 V (slow_cold).
-- The MOS term is about 40 % of 1/Gm (33 kohm against 49.4 kohm of rppd), not a third, because the pair's body effect adds about 6 kohm.
+- The bank switches are close to their threshold at ``slow_cold`` when a plate swings 95 mV below vcm (section 3). The low-range IM3 there is -48.7 dBc, against -59.0 dBc at tt, and it is run only outside CI.
+- vcm runs from 0.446 V (``fast``) to 0.559 V (``slow``), 0.504 V at tt (``benches/cells/bias.sp``), and from 0.43 to 0.59 V at the crossings. The headroom left at 1.08 V and 85 C is 24 to 55 mV in each stack, so a larger signal or a lower supply has little room.
+- The folding margin is lowest when cold (12 mV at ``slow_cold``), because the ``pcas`` drop follows the bias current, which is lowest there.
+- The headroom and stability figures of biquad B rest on its extracted node names (``benches/headroom.py``, ``benches/stability.py``). ``signoff sim --schematic`` cannot run the two-tone bench, because those names do not exist in the schematic.

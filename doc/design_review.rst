@@ -5,7 +5,7 @@ Lavbiq design review table
 1. Findings
 ===========
 
-The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and the plan was fixed. A second reading of the plan added case C1. Each finding is listed below with the case that fails, its severity, the fix, and the test or run that covers it. Status figures are schematic, from the ``.ci/run`` whose figures the README records, unless the entry names another run.
+The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and the plan was fixed (R1 to R10). A second reading of the plan added case C1. The first transistor cut was then reviewed and run at the crossings (R11 to R15), and the revised transconductor was reviewed once more (R16 to R19). Each finding is listed below with the case that fails, its severity, the fix, and the test or run that covers it. Status figures come from the ``signoff run`` of ``signoff/lavbiq.toml`` and ``signoff/biquad.toml`` inside the ``.ci/run`` that the README records, with biquad B extracted, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -20,21 +20,21 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
    * - R1
      - Tail current sources leave saturation at the signal peak. With 0.2 V overdrive and the tail drain at 0.25 V, the pair's sources dip to about 0.185 V at n1 of biquad B with both tones in phase, at ``slow`` as well as ``slow_cold``.
      - High
-     - Current sources at 0.12 to 0.15 V overdrive at 27 C, tail drain near 0.30 V from the vcm replica, headroom checked at ``slow`` and ``slow_cold``.
-     - ``twotone`` prints ``tail_margin_mv`` and ``load_margin_mv`` over every tail and load of the filter in the two-tone window, held to 0 or more at every corner (rows ``tail_margin`` and ``load_margin``), with the locked ``im3`` and ``passband_gain`` rows.
-     - Met at every corner (lowest 74.7 mV tail, 173.8 mV load, both at ``slow``).
+     - Current sources at 0.15 V overdrive or less at 27 C and 300 um2 or more of gate, the tail drain placed by the vcm replica, headroom checked at every corner.
+     - ``twotone`` prints the lowest Vds - Vdsat of every tail, pair device, folding source, cascode and sink over the two-tone window (rows ``tail_margin``, ``pair_margin``, ``fold_margin``, ``cascode_margin``, ``sink_margin``, 0 or more), and the locked ``im3`` and ``passband_gain`` rows.
+     - Met at every corner. Lowest tail margin 14.1 mV at ``slow_cold``.
    * - R2
      - The CMFB loops at the three nodes with only parasitic common-mode capacitance have no phase margin when each amplifier drives the whole PMOS load of two cells.
      - High
-     - ``cmfb`` drives a quarter of each load, 1 pF of grounded cap_cmim a side at the three light nodes, feed-forward capacitors across the sensing resistors, one compensation for all four loops.
-     - ``stability`` breaks each of the four CMFB lines in both ranges with a Middlebrook probe and prints the worst margin (locked ``cmfb_phase_margin``). ``startup`` also steps the input common mode by 50 mV after start-up and prints the peak and final disturbance at n1 of biquad A (``cm_step_peak_mv``, ``cm_step_shift_mv``, figures with no limit; 6.7 to 7.5 mV peak and -4.9 to -5.6 mV final over the four corners in the CI run).
-     - Met at every corner (lowest 65.7 deg at ``fast``).
+     - ``cmfb`` drives one of ten folding units a side, 1 pF of grounded cap_cmim a side at the light nodes, feed-forward capacitors across the sensing resistors, one compensation for all four loops.
+     - ``stability`` breaks each of the four CMFB lines in both ranges with a Middlebrook probe, inside the netlist that signoff simulates, so biquad B's loops are those of its extraction (locked ``cmfb_phase_margin``). ``startup`` also steps the input common mode by 50 mV and prints the peak and final disturbance at n1 of biquad A (figures with no limit, 12.2 to 13.0 mV peak and -8.5 to -9.1 mV final over the five corners, run by hand with ``signoff sim``).
+     - Met at every corner (lowest 67.7 deg at ``fast``).
    * - R3
      - A start-up row of "within 1 % of final" passes a dead bias, and one ramp rate misses the slow ramp on which the start-up leg lets go before the core conducts.
      - High
-     - ``settle_us`` from the end of the ramp until the core current has risen through half its design value and the output common mode is within 10 mV of vcm, the worse of a 1 us and a 1 ms ramp. A dead bias crosses neither level, so no figure is printed and the row fails.
-     - ``startup`` (locked ``startup`` row, and the project row ``startup_leg`` for the leg current after start, under 1 % of the core current). The planted start-up fault is not built yet.
-     - Met at every corner; the planted fault is pending.
+     - ``settle_us`` from the end of the ramp until the core current has risen through half its design value (1.2 uA) and the output common mode is within 10 mV of vcm, the worse of a 1 us and a 1 ms ramp.
+     - ``startup`` (locked ``startup`` row, project row ``startup_leg``), and the planted fault ``fault_startup``, whose kick device takes its gate from the wrong node.
+     - Met at every corner (at most 25.9 us). The planted fault fails the ``startup`` row.
    * - R4
      - The model scales biquad B to A with the lossless Q = sqrt(C2/C1), which puts the model's -3 dB frequency 4.5 % low at tt.
      - High
@@ -44,27 +44,27 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
    * - R5
      - The passband gain budget counted only the sensing resistors. With 2 % output conductance a cell the tones lose 1.64 dB.
      - High
-     - Loss at each n1 node at most 5 % of Gm. The sensing resistors are 2.0 Mohm a side (2.1 %). The pair's own output conductance is about 3 % of Gm, so a sliver gated by the opposite output takes back half of it, leaving 1.37 % a cell (design notes, items 1, 9 and 11).
+     - The folded cascode output leaves 0.2 % of Gm a cell (R11, R16), so the node loss is mostly the sensing resistors' 2.1 %.
      - Locked ``passband_gain`` row, and ``gain_dc_db`` printed by ``ac``.
-     - About 4.8 % at tt from the K of each section, fitted with ``lavbiq.fit`` to the ``ac`` bench run by hand. Passband gain met at every corner (lowest -1.33 dB at ``slow``).
+     - Loss 2.48 % at tt from the section fits (tuning runs with B extracted). Passband gain met at every corner (lowest -0.64 dB at ``slow``).
    * - R6
      - The high-range cutoff had no room at ``fast`` once the rppd temperature coefficient is counted.
      - Medium
-     - Design centre 192 kHz at tt, the pair at the core device's current density, and its body effect counted.
-     - Locked ``f3db_high`` row at every corner. The crossing runs outside CI are not run yet.
-     - Met (153.9 to 242.7 kHz).
+     - Design centre moved to the geometric centre of the corner span, 192.4 kHz at tt, the pair at the core device's current density and finger width.
+     - Locked ``f3db_high`` row at every corner, the project row ``f3db_high_mismatch`` (30 samples at ``slow``), and the crossing runs (section 2).
+     - Met, 155.2 to 242.0 kHz, and 154.3 kHz lowest over the mismatch samples.
    * - R7
      - Clamps on the middle plates of a p - C - switch - C - n bank make each half a grounded capacitor when off, so the range switch does nothing.
      - Medium
      - p - switch - C - switch - n, with clamps only on the plates between the switches, active when the bank is off.
-     - Locked ``cutoff_ratio`` row at every corner, and the bank alone in both states at ``slow_cold`` (design notes, section 2).
-     - Met (0.4998 to 0.5013).
+     - Locked ``cutoff_ratio`` row at every corner, ``cutoff_ratio_mismatch`` at ``slow``, and the bank alone in both states at ``slow_cold`` (design notes, section 3).
+     - Met (0.4967 to 0.5009).
    * - R8
      - The model saw no offset, and its reading of the offset limit was not stated.
      - Medium
      - Each Monte Carlo sample stores its DC output offset, and the model reports the offset sigma against the 8 mV limit.
      - The model's offset sigma against ``offset`` at tt.
-     - Pending, the model is not built yet.
+     - Pending, the model is not built yet. The ``offset`` bench gives 2.93 to 2.96 mV sigma.
    * - R9
      - The model bench did not fit its CPU budget.
      - Medium
@@ -77,14 +77,218 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - At least 200 samples a corner, the yield printed as the lower end of its 95 % interval, a recorded 1000-sample run.
      - Model tests with a known yield, and the recorded long run.
      - Pending, the model is not built yet.
-   * - C1
-     - With the two banks of each biquad exchanged, the high range is unchanged and the low-range ratio stays near the limits while both Q values move towards 1, so the low range peaks by about 2 dB and no row catches it.
+   * - R11
+     - The input pair works at the edge of saturation, because its drain sits at its gate's common mode, and no row watches it.
+     - High
+     - Folded cascode output: the pair's drain sits at the folding node, about 0.25 V below vdd, and the cross-coupled slivers are gone.
+     - ``pair_margin`` and the other headroom rows at every corner, the locked ``im3`` row.
+     - Met. The pair keeps 319 mV or more at every corner. IM3 is -49.6 dBc at ``slow_cold`` and -57.0 to -59.4 dBc elsewhere.
+   * - R12
+     - The crossings fail IM3, passband gain and the Butterworth rows (-31.1 dBc at ff with wcs passives, 1.08 V and 85 C).
+     - High
+     - R11's folded output, and the worst crossing locked as the fifth corner, ``fast_hot``.
+     - Every row at ``fast_hot``, and the remaining crossings run again outside CI on the new design (section 2).
+     - Met at ``fast_hot`` and at the five crossings of section 2.
+   * - R13
+     - The ac operating point at ``slow_cold`` is found only through ngspice's transient fallback.
      - Medium
-     - ``ac`` prints the largest deviation from a fourth-order Butterworth response in each range, normalised to DC gain and cutoff, from 0.01 to 3 times the cutoff, held to 0.5 dB at every corner (rows ``butterworth_high`` and ``butterworth_low``).
-     - ``ac``. The exchanged banks were simulated once at tt on a copy of the cells: ratio 0.482, low-range deviation 2.0 dB against 0.05 dB for the real wiring.
-     - The rows miss at ``slow`` and ``slow_cold`` for another reason (node loss drifts with the corner) and are pending.
+     - Cause found: the core cascode and the start-up both watched vcm, which the core makes (a turning point for the continuation), and series rppd segments added singular inner nodes. The core is cascoded from itself, the start-up watches its own node, and every run has a 1e12 ohm shunt on each node (design notes, item 7).
+     - The signoff note on the fallback, which is gone at every corner, and the project rows ``op_core`` and ``op_common_mode``, which compare the operating point with the settled start-up transient.
+     - Met. No fallback at any corner or crossing. The operating point agrees to 1.4e-5 % in core current and 0.012 mV in output common mode.
+   * - R14
+     - The short production test is undefined, so the defect level has no fixed meaning.
+     - Medium
+     - The short test is a model input, printed with every result.
+     - A model test in which two test definitions give defect levels computed by hand.
+     - Pending, the model is not built yet.
+   * - R15
+     - A drawn biquad B cannot pass LVS with estimated wire loads inside it.
+     - Medium
+     - The leaf cells and biquad B hold kit devices only. Biquad A carries the estimated loads of its cells, banks and wiring.
+     - ``signoff/biquad.toml``: DRC, LVS and extraction of biquad B, and its own row ``biquad_b_q``. The planted fault ``fault_layout`` (a mirrored unit that takes its partner's half) must fail LVS.
+     - Zero DRC errors, LVS matched, Q 1.298 to 1.313. The planted fault fails LVS.
+   * - R16
+     - An uncascoded NMOS sink brings a MOS loss of 3.5 to 4.5 % of Gm back to every node.
+     - High
+     - Cascoded sink. The cascode is 30u/3u, because a 10u/1u cascode at 0.3 V still left 57 nS (design notes, item 4).
+     - ``sink_margin`` and ``cascode_margin``, ``passband_gain``, and the Butterworth rows with their mismatch twins at ``slow``.
+     - Met. Output conductance 0.18 to 0.26 % of Gm (``benches/cells/gm.sp``, tt, ``slow_cold``, ``fast_hot``). Butterworth deviation at most 0.19 dB.
+   * - R17
+     - The folding source and the cascode have no room at ``slow`` unless vcm is placed.
+     - High
+     - vcm set through an rppd tail drain resistor fed by the bias current, ``pcas`` from a folding source replica less an rppd drop, current sources widened to lower their Vdsat (design notes, item 9).
+     - ``fold_margin``, ``cascode_margin`` and ``sink_margin`` at the five corners, and the crossing runs.
+     - Met. Lowest folding margin 12.1 mV (``slow_cold``), lowest cascode margin 24.2 mV (``fast_hot``).
+   * - R18
+     - The branch current starves the cascode at ``slow_cold``.
+     - Medium
+     - Branch current 4.8 uA at 27 C, four N units, 1.5 times the signal peak when cold.
+     - Locked ``im3`` at ``slow_cold`` and the cascode's headroom row.
+     - Met (-49.6 dBc, cascode margin 151.8 mV at ``slow_cold``).
+   * - R19
+     - The offset budget left out the folding sources.
+     - Medium
+     - Every current source 300 um2 of gate or more, except the one folding unit a side on ``cmfb`` (70 um2, R2).
+     - Locked ``offset_sigma`` row (30 samples at tt, ``slow`` and ``fast``, 1.08 V and 85 C).
+     - Met (at most 2.96 mV).
+   * - C1
+     - With the two banks of each biquad exchanged, the high range is unchanged and the low range peaks by about 2 dB, and no row catches it.
+     - Medium
+     - ``ac`` prints the largest deviation from a fourth-order Butterworth response in each range, held to 0.5 dB at every corner (rows ``butterworth_high`` and ``butterworth_low``).
+     - ``ac``, and the mismatch twins at ``slow``. The exchanged banks were simulated once at tt on a copy of the first cut's cells: ratio 0.482, low-range deviation 2.0 dB.
+     - Met (at most 0.19 dB).
 
 2. Runs outside CI
 ==================
 
-The crossing runs that the specification asks for before the corners count as closed (ss at -40 C and 1.08 V, ff at 85 C and 1.08 V, passive corners against the opposite MOS corners) have not been run on the whole filter. The bias block's own bench was run at three of them (design notes, item 4).
+Each block's shortest bench (``benches/cells/bias.sp``, ``gm.sp``, ``capbank.sp``) and the whole filter's ``ac``, ``twotone``, ``twotone_lo`` and ``startup`` were run once at the five crossings below with ``signoff sim`` on a scratch configuration that includes ``signoff/lavbiq.toml`` and adds the crossings as corners. The whole-filter runs were made with biquad B extracted, the block benches are schematic. ``ss_hv_cold`` takes wcs passives, as the ``slow`` corner does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - Passives
+     - Supply (V)
+     - Temperature (C)
+   * - ss_hv_cold
+     - ss
+     - wcs
+     - 1.32
+     - -40
+   * - ss_bcs_hot
+     - ss
+     - bcs
+     - 1.08
+     - 85
+   * - ss_bcs_cold
+     - ss
+     - bcs
+     - 1.08
+     - -40
+   * - ff_bcs_hot
+     - ff
+     - bcs
+     - 1.08
+     - 85
+   * - ff_wcs_cold
+     - ff
+     - wcs
+     - 1.32
+     - -40
+
+The whole-filter figures at the crossings are given in the next table, biquad B extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hv_cold
+     - ss_bcs_hot
+     - ss_bcs_cold
+     - ff_bcs_hot
+     - ff_wcs_cold
+   * - High-range -3 dB frequency (kHz)
+     - 163.3
+     - 226.9
+     - 236.4
+     - 229.5
+     - 165.1
+   * - Cutoff ratio
+     - 0.4977
+     - 0.5013
+     - 0.4985
+     - 0.5016
+     - 0.4995
+   * - Butterworth deviation, high and low range (dB)
+     - 0.07, 0.04
+     - 0.10, 0.12
+     - 0.16, 0.07
+     - 0.16, 0.18
+     - 0.05, 0.06
+   * - IM3, high range (dBc)
+     - -50.4
+     - -63.7
+     - -55.4
+     - -65.1
+     - -51.1
+   * - IM3, low range (dBc)
+     - -49.6
+     - -63.9
+     - -55.2
+     - -65.3
+     - -50.9
+   * - Passband gain, worse tone (dB)
+     - -0.54
+     - -0.45
+     - -0.40
+     - -0.42
+     - -0.52
+   * - Lowest headroom: tail, folding source, cascode, sink (mV)
+     - 20.5, 24.3, 156.4, 48.3
+     - 64.0, 26.9, 17.0, 66.1
+     - 22.1, 11.8, 165.6, 52.7
+     - 61.1, 34.9, 42.1, 50.4
+     - 21.1, 31.2, 99.0, 34.4
+   * - Start-up, worse ramp (us)
+     - 26.3
+     - 21.3
+     - 22.6
+     - 19.1
+     - 22.2
+   * - Start-up leg (% of core)
+     - 0.00003
+     - 0.018
+     - 0.00002
+     - 0.28
+     - 0.002
+
+The block benches gave the figures below at the same crossings (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hv_cold
+     - ss_bcs_hot
+     - ss_bcs_cold
+     - ff_bcs_hot
+     - ff_wcs_cold
+   * - Bias core current (uA)
+     - 1.67
+     - 3.28
+     - 2.08
+     - 3.25
+     - 1.69
+   * - vcm (V)
+     - 0.502
+     - 0.587
+     - 0.513
+     - 0.511
+     - 0.432
+   * - Cell Gm (uS)
+     - 11.27
+     - 12.97
+     - 13.47
+     - 13.11
+     - 11.40
+   * - Cell output conductance (% of Gm)
+     - 0.16
+     - 0.30
+     - 0.19
+     - 0.26
+     - 0.16
+   * - CMFB phase margin, light and heavy node (deg)
+     - 73.6, 73.6
+     - 72.6, 70.6
+     - 71.0, 69.7
+     - 72.3, 70.4
+     - 73.3, 73.4
+   * - Bank loss angle on, 100 kHz (deg)
+     - 0.70
+     - 0.14
+     - 0.47
+     - 0.11
+     - 0.42
+
+Two misses were met on the way and mended, both kept as rows: the cascode headroom at ``ss_bcs_hot`` (-11.7 mV before the rebalance of design notes item 9, now 17.0 mV under ``cascode_margin`` at every corner), and the low-range deviation at ``slow_cold`` (design notes, item 6, under ``butterworth_low``). No block stopped working at a crossing. The bank's loss angle with a plate 95 mV below vcm is 4.9 deg at ``ss_hv_cold`` (design notes, section 4).

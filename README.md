@@ -2,7 +2,7 @@
 
 Lavbiq is a fourth-order Butterworth Gm-C anti-aliasing filter for IHP SG13G2 on the 1.2 V core supply. It sits between a sensor front end and a column ADC, is driven from a 1 kohm differential source and drives the ADC's two 2 pF sampling capacitors. A static pin `lo` selects the high range (-3 dB near 192 kHz) or the low range (exactly half). Nothing is trimmed.
 
-The filter is two cascaded biquads of one design. Every transconductor in both biquads is the same cell, whose Gm is the inverse of an rppd degeneration resistor plus a MOS term that a constant-gm bias ties to another rppd resistor. The cutoff therefore follows 1/(R C) of two kit passives, and Q, cutoff and range are set by capacitor ratios alone. A switched cap_cmim bank at every integrating node doubles the node's capacitance for the low range.
+The filter is two cascaded biquads of one design. Every transconductor in both biquads is the same cell: an NMOS pair with an rppd degeneration resistor, folded into PMOS cascodes over cascoded NMOS sinks. Its Gm is the inverse of the degeneration resistor plus a MOS term that a constant-gm bias ties to another rppd resistor, so the cutoff follows 1/(R C) of two kit passives, and Q, cutoff and range are set by capacitor ratios alone. A switched cap_cmim bank at every integrating node doubles the node's capacitance for the low range. Biquad B is drawn (`layout/biquad_b.py`) and every whole-filter figure is simulated with its extracted netlist.
 
 A Python model that predicts yield loss, overkill and defect level of a short production test from biquad Monte Carlo samples belongs to the project as well. It is not built yet (section 4).
 
@@ -15,75 +15,88 @@ The signal path and the shared bias are shown below.
           +------------+-----------------+
  inp --+  |  biquad A  |     biquad B    |   +-- outp --||-- 2 pF
        +->|  Q 0.541   |---> Q 1.307 ----|---+
- inn --+  |            |                 |   +-- outn --||-- 2 pF
+ inn --+  |            |     (drawn)     |   +-- outn --||-- 2 pF
           +-----+------+--------+--------+
-                | nbias, pbias, vcm
+                | nbias, pbias, pcas, ncas, vcm
           +-----+---------------------+
           | bias: constant-gm core,   |---> vcm (common-mode reference for the driver)
           | start-up, mirrors, vcm    |
           +---------------------------+
 ```
 
-Each biquad holds four transconductors (`lavbiq_gm`), two common-mode feedback amplifiers (`lavbiq_cmfb`), the floating integrating capacitors, grounded common-mode capacitors at the light nodes, and two range banks (`lavbiq_capbank`).
+Each biquad holds four transconductors (`lavbiq_gm`), two common-mode feedback amplifiers (`lavbiq_cmfb`), the floating integrating capacitors, grounded common-mode capacitors at the light nodes, and two range banks (`lavbiq_capbank`). The blocks and their ports are listed in the table below.
 
 | Block | File | Ports |
 |---|---|---|
-| Bias | `cells/lavbiq_bias.spice` | vdd vss nbias pbias vcm |
-| Transconductor | `cells/lavbiq_gm.spice` | vdd vss inp inn outp outn cmfb nbias pbias |
-| CMFB amplifier | `cells/lavbiq_cmfb.spice` | vdd vss outp outn vcm cmfb nbias |
+| Bias | `cells/lavbiq_bias.spice` | vdd vss nbias pbias pcas ncas vcm |
+| Transconductor | `cells/lavbiq_gm.spice` | vdd vss inp inn outp outn cmfb nbias pbias pcas ncas |
+| CMFB amplifier | `cells/lavbiq_cmfb.spice` | vdd vss outp outn vcm cmfb nbias pcas |
 | Capacitor bank | `cells/lavbiq_capbank.spice` | vdd vss p n lo |
-| Biquad A, B | `cells/lavbiq_biquad_a.spice`, `cells/lavbiq_biquad_b.spice` | vdd vss inp inn outp outn lo nbias pbias vcm |
+| Biquad A, B | `cells/lavbiq_biquad_a.spice`, `cells/lavbiq_biquad_b.spice` | vdd vss inp inn outp outn lo nbias pbias pcas ncas vcm |
 | Filter | `cells/lavbiq.spice` | vdd vss inp inn outp outn lo vcm |
 
 ## 2. Results
 
-The figures below are schematic figures (transistor netlists with estimated wire loads, no layout) from the `.ci/run` of this revision on a fresh clone, whose `signoff run signoff/lavbiq.toml` ended SIGNOFF OPEN. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 85 C), slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C). Rows in bold are missed somewhere and stand in `signoff/pending`.
+The figures below come from `signoff run signoff/lavbiq.toml` on this revision, inside the `.ci/run` on a fresh clone whose last line was SIGNOFF OPEN. They are extracted figures: biquad B is simulated from its drawn layout (capacitance only, extracted by `signoff`), biquad A and the bias from their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 85 C), slow_cold (the same at -40 C), fast (ff, bcs passives, 1.32 V, -40 C) and fast_hot (ff, wcs passives, 1.08 V, 85 C).
 
-| Row | Limit | tt | slow | slow_cold | fast |
-|---|---|---|---|---|---|
-| High-range -3 dB frequency (kHz) | 150 to 250 | 191.6 | 153.9 | 161.4 | 242.7 |
-| Low to high cutoff ratio | 0.485 to 0.515 | 0.5006 | 0.5002 | 0.4998 | 0.5013 |
-| **IM3, 95 and 100 kHz, high range (dBc)** | -40 or lower | -44.8 | -48.5 | **-37.0** | **-39.2** |
-| IM3, 47.5 and 50 kHz, low range (dBc) | -40 or lower | -44.6 | | | |
-| Passband gain at the tones (dB) | -1.5 to 0.5 | -0.80 | -1.33 | -1.10 | -0.42 |
-| Output noise, 1 to 200 kHz (uV rms) | 250 or less | 102.1 | | | |
-| Output offset sigma at 1.08 V, 85 C, 30 samples (mV) | 8 or less | 1.98 | 1.95 | | 2.00 |
-| Supply current, high and low range (uA) | 260 or less | 120.2, 120.2 | | | |
-| Worst CMFB phase margin, both ranges (deg) | 50 or more | 69.4 | 73.1 | 71.0 | 65.7 |
-| Start-up after a 1 us or 1 ms ramp (us) | 100 or less | 5.3 | 5.1 | 6.2 | 4.8 |
-| Tail headroom at the signal peak (mV) | 0 or more | 92.7 | 74.7 | 148.1 | 113.3 |
-| Load headroom at the signal peak (mV) | 0 or more | 358.8 | 173.8 | 221.0 | 545.8 |
-| Start-up leg current (% of core) | 1 or less | 0.12 | 0.03 | 0.005 | 0.49 |
-| **Butterworth deviation, high range (dB)** | 0.5 or less | 0.26 | **0.85** | **0.94** | 0.27 |
-| **Butterworth deviation, low range (dB)** | 0.5 or less | 0.05 | **0.57** | **0.63** | 0.41 |
+| Row | Limit | tt | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|---|
+| High-range -3 dB frequency (kHz) | 150 to 250 | 192.4 | 155.2 | 161.4 | 242.0 | 156.6 |
+| Low to high cutoff ratio | 0.485 to 0.515 | 0.5005 | 0.5000 | 0.4967 | 0.5009 | 0.5003 |
+| IM3, 95 and 100 kHz, high range (dBc) | -40 or lower (stretch -46) | -59.0 | -59.0 | -49.6 | -57.0 | -59.4 |
+| Passband gain at the tones, worse tone (dB) | -1.5 to 0.5 | -0.45 | -0.64 | -0.56 | -0.38 | -0.62 |
+| Worst CMFB phase margin, four loops, both ranges (deg) | 50 or more | 70.1 | 72.1 | 71.2 | 67.7 | 72.1 |
+| Start-up, worse of a 1 us and a 1 ms ramp (us) | 100 or less | 22.2 | 23.9 | 25.9 | 21.5 | 21.2 |
+| Tail headroom (mV) | 0 or more | 44.8 | 54.7 | 14.1 | 29.7 | 50.6 |
+| Input pair headroom (mV) | 0 or more | 531.7 | 319.3 | 543.1 | 758.7 | 321.1 |
+| Folding source headroom (mV) | 0 or more | 30.1 | 27.2 | 12.1 | 30.8 | 34.3 |
+| Cascode headroom (mV) | 0 or more | 100.1 | 48.9 | 151.8 | 113.2 | 24.2 |
+| Sink headroom (mV) | 0 or more | 47.9 | 57.7 | 47.9 | 39.0 | 42.2 |
+| Start-up leg current (% of core) | 1 or less | 0.009 | 0.024 | 0.00002 | 0.001 | 0.37 |
+| Butterworth deviation, high range (dB) | 0.5 or less | 0.03 | 0.13 | 0.08 | 0.19 | 0.10 |
+| Butterworth deviation, low range (dB) | 0.5 or less | 0.12 | 0.02 | 0.08 | 0.18 | 0.05 |
 
-The last five rows are the project's own. The model rows (-3 dB agreement and bootstrapped yield) are not measured yet. The typical response and the two-tone spectra, from `make typical`, are in `doc/response.png`, `doc/twotone.png` and `doc/twotone_lo.png`.
+The rows held at one corner or over mismatch are given in the next table, from the same run.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Output noise, 1 to 200 kHz, tt (uV rms) | 250 or less | 176.1 |
+| Output offset sigma at 1.08 V, 85 C, 30 samples (mV) | 8 or less | 2.96 (tt), 2.96 (slow), 2.93 (fast) |
+| Supply current at tt, high and low range (uA) | 260 or less | 232.6, 232.6 |
+| IM3, 47.5 and 50 kHz, low range, tt (dBc) | -40 or lower | -59.0 |
+| -3 dB frequency at slow, 30 samples (kHz) | 150 to 250 | 154.3 to 155.5 |
+| Cutoff ratio at slow, 30 samples | 0.485 to 0.515 | 0.4974 to 0.5038 |
+| Butterworth deviation at slow, 30 samples, high and low range (dB) | 0.5 or less | 0.18, 0.05 worst |
+| DC operating point against the settled start-up (core current, output common mode) | 1 %, 1 mV | 1.4e-5 %, 0.012 mV worst |
+
+Biquad B alone is judged by `signoff run signoff/biquad.toml`: zero DRC errors, an LVS match, and the Q fitted to its own response between biquad A and the loads, 1.298 to 1.313 over the five corners against a window of 1.280 to 1.333. The drawn block measures 600 by 509 um (305,440 um2), and is shown in `doc/biquad_b_layout.png`.
+
+The headroom rows, the start-up leg, the operating-point checks, the Butterworth rows and the mismatch rows are the project's own. The model rows (-3 dB agreement and bootstrapped yield) are not measured yet. The typical response and the two-tone spectra, from `make plots`, are in `doc/response.png`, `doc/twotone.png` and `doc/twotone_lo.png`.
 
 ## 3. Use
 
-Two commands do all the work from a clone with the kit under `PDK_ROOT`.
+Three commands do all the work from a clone with the kit under `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
+| `make layout` | Draws biquad B with the kit's PCells into `build/gds/lavbiq_biquad_b.gds` |
 | `make typical` | Runs the filter at tt in both ranges (AC sweep, high-range and low-range two-tone transients), prints the figures, and writes PNG plots to `build/plots/` |
-| `make test` | Runs the pytest tests, then `signoff run signoff/lavbiq.toml` whole, then prints `signoff/pending`. This is the command that `.ci/run` calls |
+| `make test` | Runs the pytest tests, draws biquad B, then `signoff run signoff/biquad.toml` and `signoff run signoff/lavbiq.toml`, whole, then prints `signoff/pending`. This is the command that `.ci/run` calls |
 
-`make plots` copies the typical plots into `doc/`, where the committed copies were made by it.
+`make plots` copies the typical plots and a picture of the layout into `doc/`, where the committed copies were made by it. `make headroom` rewrites `benches/twotone_headroom.inc`, the replica devices of the two-tone bench, after a change to the transconductor or the biquads.
 
 The project needs these tools on the machine:
 
-- `signoff`, the sign-off command. It judges every row of the specification against the benches over the corners and mismatch. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- `signoff`, the sign-off command. It judges every row of the specification against the benches over the corners and mismatch, and runs DRC, LVS and extraction of the drawn block. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit (`PDK_ROOT`, normally `/opt/pdk`).
+- KLayout 0.30 with the kit's PCell library, which `make layout` loads through `KLAYOUT_PATH`.
 - Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs them).
 
-`.ci/run` installs what it uses and runs `make test`. Its last whole run took 1 min 39 s of wall time on an 8-core machine, of which `make test` took 94 s.
+`.ci/run` installs what it uses and runs `make test`. Its last whole run took CI_WALL of wall time on an 8-core machine, of which `make test` took CI_TEST.
 
 ## 4. Status
 
-The whole filter runs on transistors at every corner, and every row is measured except the model's. What is not met or not built is listed, with its reason, in `signoff/pending`:
-
-- IM3 at slow_cold and fast, and the Butterworth deviation at slow and slow_cold, are missed (table above).
-- The yield model and its bench, the drawn and extracted biquad B, the three planted faults and the datasheet are not built yet.
+The whole filter runs at every corner with biquad B extracted, and every row is met except the model's. What is not built is listed, with its reason, in `signoff/pending`: the yield model and its bench with its two rows, the planted fault on the model, and the datasheet. The planted start-up fault (`tests/faults/startup_kick_gate.patch`) and the planted layout fault (`tests/faults/layout_mirror_half.patch`) are caught by the `startup` row and by LVS.
 
 The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
 
@@ -92,8 +105,9 @@ The design review table is `doc/design_review.rst`, and the failures met on the 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block |
-| `benches/` | The ngspice decks that `signoff` runs, the generator of the stability bench's probed netlist, and each block's own short bench in `benches/cells/` |
-| `lavbiq/` | Measurements made outside ngspice (IM3, Butterworth deviation), the lossy biquad equations, the second-order fit and the plots |
-| `tests/` | pytest tests, with the project's own inputs in `tests/cases/` |
-| `signoff/` | `lavbiq.toml`, the copy of the locked limits, and `pending` |
+| `layout/` | The klayout.db script that draws biquad B, and the one that pictures it |
+| `benches/` | The ngspice decks that `signoff` runs, the stability bench's probe writer, the generator of the two-tone bench's replica devices, and each block's own short bench in `benches/cells/` |
+| `lavbiq/` | Measurements made outside ngspice (IM3, Butterworth deviation, section fit), the lossy biquad equations, the second-order fit and the plots |
+| `tests/` | pytest tests, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | `lavbiq.toml` (whole filter), `biquad.toml` (drawn biquad B), the copy of the locked limits, and `pending` |
 | `doc/` | Design review table, design notes, plots |
