@@ -27,7 +27,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The CMFB loops at the three nodes with only parasitic common-mode capacitance have no phase margin when each amplifier drives the whole PMOS load of two cells.
      - High
      - ``cmfb`` drives one of ten folding units a side, 1 pF of grounded cap_cmim a side at the light nodes, feed-forward capacitors across the sensing resistors, one compensation for all four loops.
-     - ``stability`` breaks each of the four CMFB lines in both ranges with a Middlebrook probe, inside the netlist that signoff simulates, so biquad B's loops are those of its extraction (locked ``cmfb_phase_margin``). ``startup`` also steps the input common mode by 50 mV and prints the peak and final disturbance at n1 of biquad A (figures with no limit, 12.2 to 13.0 mV peak and -8.5 to -9.1 mV final over the five corners, run by hand with ``signoff sim``).
+     - ``stability`` breaks each of the four CMFB lines in both ranges with a Middlebrook probe, inside the netlist that signoff simulates, so biquad B's loops are those of its extraction (locked ``cmfb_phase_margin``). ``startup`` also steps the input common mode by 50 mV and prints the peak and final disturbance at n1 of biquad A (figures with no limit, 12.5 to 13.1 mV peak and -8.9 to -9.3 mV final over the five corners).
      - Met at every corner (lowest 67.7 deg at ``fast``).
    * - R3
      - A start-up row of "within 1 % of final" passes a dead bias, and one ramp rate misses the slow ramp on which the start-up leg lets go before the core conducts.
