@@ -90,15 +90,14 @@ def replicas():
             for device in (*SINGLE, *STACKS):
                 tag = f"{biquad}_{cell}_{device[3:]}"
                 drain, gate, source, _, model, sizes = found[device]
-                terminals = {"d": drain, "g": gate, "s": source}
-                if device in STACKS:
-                    sink = STACKS[device]
-                    terminals["s"] = None
+                sink = STACKS.get(device)
+                terminals = {"d": drain, "g": gate}
+                if sink:
                     terminals["sg"] = found[sink][1]
+                else:
+                    terminals["s"] = source
                 copies = {}
                 for role, net in terminals.items():
-                    if net is None:
-                        continue
                     where = node(biquad, cell, ports, connections, net)
                     if where in ("vdd", "vss"):
                         copies[role] = where
@@ -106,8 +105,7 @@ def replicas():
                         copies[role] = f"{role}_{tag}"
                         lines.append(f"e{role}_{tag} {role}_{tag} vss {where} vss 1")
                 rail = "vdd" if model.endswith("pmos") else "vss"
-                if device in STACKS:
-                    sink = STACKS[device]
+                if sink:
                     sink_model, sink_sizes = found[sink][4], found[sink][5]
                     sink_tag = f"{biquad}_{cell}_{sink[3:]}"
                     lines.append(f"xr_{tag} {copies['d']} {copies['g']} x_{tag} vss {model} {sizes}")

@@ -17,7 +17,7 @@ Each failure below was met while the transconductor was folded, the corners were
 
 5. **Butterworth deviation of 0.29 dB at tt with the sections tuned exactly, 0.48 dB at slow.** The cell's Gm lagged 1.2 deg at 1 MHz, shared between the pair's Cgs against the degeneration resistor (0.66 deg) and the folding node (0.56 deg). A lossy biquad model with a Gm pole at 47 MHz gives the same fit residuals (-0.02 dB in band, +0.1 dB above the pole), so the lag, not the capacitor ratios, set the deviation. Smaller folding-node devices changed the lag by less than 0.1 deg. Two 75 fF cap_cmim across the degeneration resistor cancel the lag to within 0.1 deg at 1 MHz at ``tt``, ``slow`` and ``fast``, because their R C grows at the corners where the MOS poles slow. The deviation fell to 0.015 dB at tt and at most 0.17 dB at the corners.
 
-6. **Low-range Butterworth deviation of 0.35 dB and ratio 0.495 at slow_cold.** vcm is 0.50 V there, so the PMOS bank switches were near their threshold. An NMOS switch in parallel cured it, but its off-state leakage at ``fast_hot`` (0.2 and 0.5 um long) lowered the high-range K from 0.974 to 0.961, so it was removed. The PMOS switches are twice as wide instead, which leaves 0.08 dB at ``slow_cold``. The bank alone at ``slow_cold`` still shows 5.5 deg of loss angle with a plate 95 mV below vcm (``benches/cells/capbank.sp``), which the low-range two-tone run there reads as -48.7 dBc.
+6. **Low-range Butterworth deviation of 0.35 dB and ratio 0.495 at slow_cold.** vcm is 0.50 V there, so the PMOS bank switches were near their threshold. An NMOS switch in parallel cured it, but its off-state leakage at ``fast_hot`` (0.2 and 0.5 um long) lowered the high-range K from 0.974 to 0.961, so it was removed. The PMOS switches are twice as wide instead, which leaves 0.08 dB at ``slow_cold``. The bank alone at ``slow_cold`` still shows 5.5 deg of loss angle with a plate 95 mV below vcm (``benches/cells/capbank.sp``), which the low-range two-tone run there reads as -48.7 dBc (schematic).
 
 7. **DC operating point through ngspice's transient fallback (design review R13).** The cause had two parts. On the first cut, the filter with an ideal bias converged at ``slow_cold`` and the filter with its own bias did not, and it converged once either the core's cascode gate or the start-up's sensing was taken off vcm. Both watched vcm, which the core itself makes, so the continuation met a turning point. The core is now cascoded from itself and the start-up watches its own node (item 8). The second part appeared with the resistors drawn as series segments. ngspice then reported singular matrices at the inner nodes of the rppd segments and failed again, even with an ideal bias. A 1e12 ohm shunt on every node (``rshunt`` in the options of both configurations) removes them. The operating point now converges at every corner and crossing, and agrees with the settled start-up transient to 1.4e-5 % in core current (rows ``op_core``, ``op_common_mode``).
 
@@ -102,7 +102,7 @@ The bank doubles its node when on and vanishes from it when off, so the clamps s
 4. Open points
 ==============
 
-- The bank switches are close to their threshold at ``slow_cold`` when a plate swings 95 mV below vcm (section 3). The low-range IM3 there is -48.7 dBc, against -59.0 dBc at tt, and it is run only outside CI.
-- vcm runs from 0.446 V (``fast``) to 0.559 V (``slow``), 0.504 V at tt (``benches/cells/bias.sp``), and from 0.43 to 0.59 V at the crossings. The headroom left at 1.08 V and 85 C is 24 to 55 mV in each stack, so a larger signal or a lower supply has little room.
+- The bank switches are close to their threshold at ``slow_cold`` when a plate swings 95 mV below vcm (section 3). The low-range IM3 there is -48.7 dBc (schematic, ``signoff sim`` by hand), against -59.0 dBc at tt with biquad B extracted in CI, and it is run only outside CI.
+- vcm runs from 0.446 V (``fast``) to 0.559 V (``slow``), 0.504 V at tt, and from 0.43 to 0.59 V at the crossings (schematic, ``benches/cells/bias.sp`` through ``signoff sim``). The headroom left at 1.08 V and 85 C is 24 to 55 mV in each stack (extracted, CI run), so a larger signal or a lower supply has little room.
 - The folding margin is lowest when cold (12 mV at ``slow_cold``), because the ``pcas`` drop follows the bias current, which is lowest there.
 - The headroom and stability figures of biquad B rest on its extracted node names (``benches/headroom.py``, ``benches/stability.py``). ``signoff sim --schematic`` cannot run the two-tone bench, because those names do not exist in the schematic.
