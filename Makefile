@@ -6,7 +6,7 @@ PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG   := signoff/lavbiq.toml
 
-.PHONY: typical test pytest signoff plots layout headroom clean
+.PHONY: typical slow test pytest signoff plots layout headroom yield clean
 
 # ----------------------------------------------------------------------
 # Filter at typical, both ranges
@@ -17,9 +17,16 @@ typical: layout
 	signoff sim $(CONFIG) twotone_lo --corner tt
 	$(PYTHON) -m lavbiq.plots build/signoff build/plots
 
-# The datasheet's plots come from the typical runs and the drawn biquad.
-plots: typical
-	cp build/plots/response.png build/plots/twotone.png build/plots/twotone_lo.png doc/
+# The model's cutoff distribution at slow against the transistor filter's
+# mismatch samples there
+slow: layout
+	signoff sim $(CONFIG) ac --corner slow --samples 30
+	signoff sim $(CONFIG) model --corner slow
+
+# The datasheet's plots come from these runs and the drawn biquad.
+plots: typical slow
+	$(PYTHON) -m lavbiq.plots build/signoff build/plots
+	cp build/plots/response.png build/plots/twotone.png build/plots/twotone_lo.png build/plots/cutoff_slow.png doc/
 	klayout -zz -r layout/picture.py -rd gds=build/gds/lavbiq_biquad_b.gds -rd png=doc/biquad_b_layout.png
 
 # ----------------------------------------------------------------------
@@ -46,6 +53,14 @@ signoff: layout
 	signoff run $(CONFIG); status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	[ $$first -eq 0 ] && exit $$status || exit $$first
+
+# ----------------------------------------------------------------------
+# Long model run
+# ----------------------------------------------------------------------
+# The model bench at slow with 1000 biquad samples; the datasheet records
+# its figures, met or not.
+yield: layout
+	LAVBIQ_MODEL_SAMPLES=1000 LAVBIQ_MODEL_WORKERS=6 signoff sim $(CONFIG) model --corner slow 2>&1 | tee build/yield_slow.txt
 
 # ----------------------------------------------------------------------
 # Generated bench netlist

@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------
-# plots.py  Response and two-tone spectrum plots of the typical runs
+# plots.py  Datasheet plots from the signoff sim run folders
 # ----------------------------------------------------------------------
-"""Plots from the run folders of signoff sim at tt.
+"""Plots from the run folders of signoff sim: the response and spectra at
+tt, and the model's cutoff distribution against the transistor filter's
+mismatch samples at slow.
 
     python3 -m lavbiq.plots [build folder] [output folder]
 """
@@ -20,6 +22,9 @@ from .measure import cutoff, read_columns  # noqa: E402
 RUNS = {"ac": "lavbiq.sim.ac/spec/ac/tt/ac_response.txt",
         "twotone": "lavbiq.sim.twotone/spec/twotone/tt/twotone.txt",
         "twotone_lo": "lavbiq.sim.twotone_lo/spec/twotone_lo/tt/twotone.txt"}
+SLOW = {"model": "lavbiq.sim.model/spec/model/slow/model_cutoff_khz.txt",
+        "samples": "lavbiq.sim.ac/spec/ac/slow_sample_*/ac_response.txt",
+        "nominal": "lavbiq.sim.model/spec/model/slow/filter/filter.txt"}
 WINDOWS = {"twotone": (50e-6, 250e-6, (95e3, 100e3)), "twotone_lo": (80e-6, 480e-6, (47.5e3, 50e3))}
 
 
@@ -68,6 +73,38 @@ def spectrum_plot(path, window, out, title):
     plt.close(figure)
 
 
+def distribution_plot(build, out):
+    model = np.loadtxt(build / SLOW["model"], ndmin=1)
+    files = sorted(build.glob(SLOW["samples"]))
+    if model.size < 100 or len(files) < 10:
+        raise SystemExit(f"plots: {model.size} model cutoffs and {len(files)} transistor samples, too few to plot")
+    samples = []
+    for path in files:
+        data = read_columns(path, 6)
+        level = 20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
+        samples.append(cutoff(data[:, 0], level, level[0]) / 1e3)
+    nominal = read_columns(build / SLOW["nominal"], 3)
+    level = 20 * np.log10(np.hypot(nominal[:, 1], nominal[:, 2]))
+    transistor = cutoff(nominal[:, 0], level, level[0]) / 1e3
+
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    bins = np.linspace(min(model.min(), min(samples)) - 0.5, max(model.max(), max(samples)) + 0.5, 60)
+    axis.hist(model, bins=bins, density=True, alpha=0.6,
+              label=f"model, {model.size} bootstrapped filters (mean {model.mean():.2f}, sigma {model.std(ddof=1):.2f})")
+    axis.hist(samples, bins=bins, density=True, histtype="step", linewidth=1.5, color="k",
+              label=f"transistor filter, {len(samples)} mismatch samples (mean {np.mean(samples):.2f}, "
+                    f"sigma {np.std(samples, ddof=1):.2f})")
+    axis.axvline(transistor, color="k", linestyle=":", linewidth=1, label=f"transistor filter, nominal {transistor:.2f}")
+    axis.set_xlabel("High-range -3 dB frequency (kHz)")
+    axis.set_ylabel("Density (1/kHz)")
+    axis.set_title("slow corner (ss, wcs, 1.08 V, 85 C), biquad B extracted", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     build = Path(argv[0] if argv else "build/signoff")
@@ -78,7 +115,11 @@ def main(argv=None):
                   "Output spectrum, 95 and 100 kHz at 80 mV each, high range (biquad B extracted, tt)")
     spectrum_plot(build / RUNS["twotone_lo"], WINDOWS["twotone_lo"], out / "twotone_lo.png",
                   "Output spectrum, 47.5 and 50 kHz at 80 mV each, low range (biquad B extracted, tt)")
-    for name in ("response", "twotone", "twotone_lo"):
+    names = ["response", "twotone", "twotone_lo"]
+    if (build / SLOW["model"]).exists():
+        distribution_plot(build, out / "cutoff_slow.png")
+        names.append("cutoff_slow")
+    for name in names:
         print(f"wrote {out / name}.png")
     return 0
 

@@ -1,0 +1,269 @@
+# ----------------------------------------------------------------------
+# model.py  Biquad samples at one corner, then the yield model
+# ----------------------------------------------------------------------
+"""Command bench of the yield model.
+
+Signoff runs it once a corner as ``python3 benches/model.py`` with
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_SEED set. It runs
+the plain decks benches/model_*.sp in a pool of single-thread ngspice
+workers, one folder a deck, writes the sample files that the model reads,
+runs ``python3 -m lavbiq.model`` on them and prints its figures with the
+bench's own CPU time. It exits non-zero when any simulation or fit fails.
+
+LAVBIQ_MODEL_SAMPLES (default 200, a multiple of 10) and LAVBIQ_MODEL_WORKERS
+(default 2) serve the long run of ``make yield``.
+"""
+
+import concurrent.futures
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lavbiq.fit import fit_biquad                                    # noqa: E402
+from lavbiq.measure import MeasurementError, cutoff, read_columns, tone_phasors   # noqa: E402
+
+GROUPS_PER_DECK = 5
+MEMBERS = ("a", "b")
+GRID_ROWS = 3
+GRID_TONES = ((85e3, 90e3), (95e3, 100e3), (105e3, 110e3))
+GRID_WINDOW = (50e-6, 250e-6)
+# print and meas lines; meas adds its window after the value
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(\s|$)")
+
+# Sections with mismatch twins; the diode and bond-pad lines stay as given.
+MISMATCH = re.compile(r"^(\.lib\s+\S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(_mismatch)?\s*$", re.I)
+SEED = re.compile(r"\bseed=\d+", re.I)
+
+
+class BenchError(RuntimeError):
+    """A deck failed or printed less than the bench needs."""
+
+
+# ----------------------------------------------------------------------
+# Run folders
+# ----------------------------------------------------------------------
+
+def mismatch_header(text, seed):
+    """The corner's header with mismatch sections and the given seed.
+
+    Decks that share a seed repeat one another's draws, so each Monte Carlo
+    deck gets its own fixed seed, derived from the one signoff hands over.
+    """
+    lines, found, seeded = [], 0, False
+    for line in text.splitlines():
+        match = MISMATCH.match(line)
+        if match:
+            line = f"{match.group(1)}{match.group(3)}_mismatch"
+            found += 1
+        if SEED.search(line):
+            line = SEED.sub(f"seed={seed}", line)
+            seeded = True
+        lines.append(line)
+    if found < 3 or not seeded:
+        raise BenchError("the header has no MOS, rppd and cap_cmim sections or no seed to replace")
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder, deck, header, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "netlist.spice").write_text(
+        f".include {netlist}\n"
+        f".include {ROOT / 'cells/lavbiq_biquad_a.spice'}\n"
+        f".include {ROOT / 'cells/lavbiq.spice'}\n")
+    (folder / "run.sp").write_text((ROOT / "benches" / deck).read_text())
+    return folder
+
+
+def simulate(folder):
+    """Runs run.sp in its folder and returns its log."""
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    if run.returncode != 0 or errors:
+        raise BenchError(f"{folder.name}: ngspice failed: {(errors or ['exit ' + str(run.returncode)])[0]}")
+    return log
+
+
+def printed(log, folder):
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+# ----------------------------------------------------------------------
+# Monte Carlo decks
+# ----------------------------------------------------------------------
+
+def responses(path, count):
+    """Frequency and the complex responses of a wrdata file of count vectors."""
+    data = read_columns(path, 3 * count)
+    frequency = data[:, 0]
+    for index in range(1, count):
+        if not np.array_equal(data[:, 3 * index], frequency):
+            raise MeasurementError(f"{path}: the responses do not share one frequency axis")
+    return frequency, [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(count)]
+
+
+def section_fit(frequency, response):
+    """(K, f0, Q) fitted up to where the response is 20 dB down."""
+    below = np.nonzero(np.abs(response) < 0.1 * np.abs(response[0]))[0]
+    if below.size == 0:
+        raise MeasurementError("a response never falls 20 dB")
+    return fit_biquad(frequency, response, upper=frequency[below[0]])
+
+
+def monte_carlo_rows(folder, log, deck_index):
+    values = printed(log, folder)
+    count = GROUPS_PER_DECK * len(MEMBERS)
+    frequency_hi, high = responses(folder / "ac_hi.txt", count)
+    frequency_lo, low = responses(folder / "ac_lo.txt", count)
+    rows = []
+    for group in range(GROUPS_PER_DECK):
+        for member_index, member in enumerate(MEMBERS):
+            index = group * len(MEMBERS) + member_index
+            name = f"vos_{group}{member}"
+            if name not in values:
+                raise BenchError(f"{folder.name}: the deck printed no {name}")
+            k_hi, f0_hi, q_hi = section_fit(frequency_hi, high[index])
+            k_lo, f0_lo, q_lo = section_fit(frequency_lo, low[index])
+            rows.append((deck_index * GROUPS_PER_DECK + group, member_index,
+                         k_hi, f0_hi, q_hi, k_lo, f0_lo, q_lo, values[name]))
+    return rows
+
+
+# ----------------------------------------------------------------------
+# Two-tone grid, noise and the whole filter
+# ----------------------------------------------------------------------
+
+def grid_rows(folder):
+    frequency, fits = responses(folder / "grid_ac.txt", GRID_ROWS)
+    rows = []
+    data = read_columns(folder / "grid_tran.txt", 2 * 2 * GRID_ROWS * len(GRID_TONES))
+    time_axis = data[:, 0]
+    for row in range(GRID_ROWS):
+        _, f0, quality = section_fit(frequency, fits[row])
+        for column, (low, high) in enumerate(GRID_TONES):
+            pair = 2 * (row * len(GRID_TONES) + column)
+            source = data[:, 2 * pair + 1]
+            output = data[:, 2 * pair + 3]
+            tones = tone_phasors(time_axis, source, (low, high), *GRID_WINDOW)
+            products = tone_phasors(time_axis, output, (2 * low - high, 2 * high - low), *GRID_WINDOW)
+            lower = products[0] / (tones[0] ** 2 * np.conj(tones[1]))
+            upper = products[1] / (tones[1] ** 2 * np.conj(tones[0]))
+            rows.append((row, quality, f0, low, high, lower.real, lower.imag, upper.real, upper.imag))
+    return rows
+
+
+def noise_rows(folder):
+    data = read_columns(folder / "noise.txt", 4)
+    if not np.array_equal(data[:, 0], data[:, 2]):
+        raise MeasurementError("noise.txt: the two spectra do not share one frequency axis")
+    return [(row[0], row[1], row[3]) for row in data]
+
+
+def filter_cutoff(folder):
+    data = read_columns(folder / "filter.txt", 3)
+    magnitude_db = 20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
+    return cutoff(data[:, 0], magnitude_db, magnitude_db[0])
+
+
+def write_csv(path, comment, header, rows):
+    with open(path, "w") as handle:
+        handle.write(f"# {comment}\n{header}\n")
+        for row in rows:
+            handle.write(",".join(f"{value:.10g}" if isinstance(value, float) else str(value) for value in row) + "\n")
+
+
+# ----------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"model: {missing.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+        return 2
+    samples = int(os.environ.get("LAVBIQ_MODEL_SAMPLES", "200"))
+    workers = int(os.environ.get("LAVBIQ_MODEL_WORKERS", "2"))
+    per_deck = GROUPS_PER_DECK * len(MEMBERS)
+    if samples < 2 * per_deck or samples % per_deck:
+        print(f"model: LAVBIQ_MODEL_SAMPLES must be a multiple of {per_deck}, at least {2 * per_deck}", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    given = SEED.search(header)
+    if not given:
+        print("model: the header sets no seed", file=sys.stderr)
+        return 1
+    base_seed = int(given.group(0).split("=")[1])
+    decks = samples // per_deck
+    seeds = [1000 * base_seed + index + 1 for index in range(decks)]
+
+    try:
+        jobs = {}
+        for index, seed in enumerate(seeds):
+            jobs[("mc", index)] = prepare(folder / f"mc{index:03d}", "model_mc.sp", mismatch_header(header, seed), netlist)
+        jobs[("startup", 0)] = prepare(folder / "startup", "model_startup.sp", mismatch_header(header, seeds[0]), netlist)
+        for name in ("twotone", "noise", "filter"):
+            jobs[(name, 0)] = prepare(folder / name, f"model_{name}.sp", header, netlist)
+
+        # longest first, so the pool ends together
+        order = sorted(jobs, key=lambda key: key[0] != "twotone")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            logs = dict(zip(order, pool.map(lambda key: simulate(jobs[key]), order)))
+
+        rows = []
+        for index in range(decks):
+            rows += monte_carlo_rows(jobs[("mc", index)], logs[("mc", index)], index)
+        startup = printed(logs[("startup", 0)], jobs[("startup", 0)])
+        if not {"op_0a", "op_0b", "started_0a", "started_0b"} <= startup.keys():
+            raise BenchError("startup: the deck printed no operating point or settled offset")
+        startup_error = max(abs(startup["op_0a"] - startup["started_0a"]), abs(startup["op_0b"] - startup["started_0b"]))
+        grid = grid_rows(jobs[("twotone", 0)])
+        noise = noise_rows(jobs[("noise", 0)])
+        transistor_khz = filter_cutoff(jobs[("filter", 0)]) / 1e3
+    except (BenchError, MeasurementError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    seed_note = f"seeds {seeds[0]} to {seeds[-1]}"
+    write_csv(folder / "biquad_samples.csv", f"biquad B Monte Carlo samples, corner {corner}, {seed_note}",
+              "group,member,k_hi,f0_hi_hz,q_hi,k_lo,f0_lo_hz,q_lo,offset_v", rows)
+    write_csv(folder / "im3_grid.csv", f"biquad IM3 coefficients, nominal, corner {corner}",
+              "row,q,f0_hz,tone_low_hz,tone_high_hz,lower_re,lower_im,upper_re,upper_im", grid)
+    write_csv(folder / "noise.csv", f"biquad B noise, nominal, corner {corner}",
+              "frequency_hz,output_v_rthz,input_v_rthz", noise)
+
+    model = subprocess.run([sys.executable, "-m", "lavbiq.model", str(folder), "--transistor-khz", f"{transistor_khz:.6f}"],
+                           cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(model.stdout)
+    if model.returncode != 0:
+        sys.stderr.write(model.stderr)
+        return 1
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    print(f"startup_offset_error_uv = {startup_error * 1e6:.3f}")
+    print(f"f3db_transistor_khz = {transistor_khz:.4f}")
+    print(f"cpu_min = {cpu / 60:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

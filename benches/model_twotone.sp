@@ -1,0 +1,91 @@
+Lavbiq biquad IM3 grid, three rows of Q and three tone pairs
+* ----------------------------------------------------------------------
+* model_twotone.sp  Two-tone products of nominal biquads A and B
+* ----------------------------------------------------------------------
+
+.include header.spice
+.include netlist.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+xbias vdd vss nbias pbias pcas ncas vcm lavbiq_bias
+
+* ----------------------------------------------------------------------
+* Tone sources
+* ----------------------------------------------------------------------
+* Two tones of 80 mV peak differential each, cosine at t = 0, around vcm.
+* The ac values serve the fit of each biquad's Q and pole.
+.subckt lavbiq_tones inp inn vcm f1=95k f2=100k
+ecm  cm  0   vcm 0 1
+vp1  inp tp  dc 0 ac 0.5     sin(0 40m {f1} 0 0 90)
+vp2  tp  cm  dc 0            sin(0 40m {f2} 0 0 90)
+vn1  inn tn  dc 0 ac 0.5 180 sin(0 40m {f1} 0 0 270)
+vn2  tn  cm  dc 0            sin(0 40m {f2} 0 0 270)
+.ends lavbiq_tones
+
+* ----------------------------------------------------------------------
+* Row 0, biquad A (Q 0.54)
+* ----------------------------------------------------------------------
+xs00 ia00p ia00n vcm lavbiq_tones f1=85k  f2=90k
+xa00 vdd vss ia00p ia00n oa00p oa00n vss nbias pbias pcas ncas vcm lavbiq_biquad_a
+xs01 ia01p ia01n vcm lavbiq_tones f1=95k  f2=100k
+xa01 vdd vss ia01p ia01n oa01p oa01n vss nbias pbias pcas ncas vcm lavbiq_biquad_a
+xs02 ia02p ia02n vcm lavbiq_tones f1=105k f2=110k
+xa02 vdd vss ia02p ia02n oa02p oa02n vss nbias pbias pcas ncas vcm lavbiq_biquad_a
+
+* ----------------------------------------------------------------------
+* Row 1, biquad B (Q 1.31) with the sampling loads
+* ----------------------------------------------------------------------
+xs10 ib10p ib10n vcm lavbiq_tones f1=85k  f2=90k
+xb10 vdd vss ib10p ib10n ob10p ob10n vss nbias pbias pcas ncas vcm lavbiq_biquad_b
+cl10p ob10p vss 2p
+cl10n ob10n vss 2p
+xs11 ib11p ib11n vcm lavbiq_tones f1=95k  f2=100k
+xb11 vdd vss ib11p ib11n ob11p ob11n vss nbias pbias pcas ncas vcm lavbiq_biquad_b
+cl11p ob11p vss 2p
+cl11n ob11n vss 2p
+xs12 ib12p ib12n vcm lavbiq_tones f1=105k f2=110k
+xb12 vdd vss ib12p ib12n ob12p ob12n vss nbias pbias pcas ncas vcm lavbiq_biquad_b
+cl12p ob12p vss 2p
+cl12n ob12n vss 2p
+
+* ----------------------------------------------------------------------
+* Row 2, biquad B with 1.3 pF more across its output (Q about 1.37)
+* ----------------------------------------------------------------------
+* It lies above every sample of B, so no sample falls off the grid.
+.subckt lavbiq_heavy vdd vss inp inn outp outn nbias pbias pcas ncas vcm
+xb   vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm lavbiq_biquad_b
+xcp  outp outn cap_cmim w=21u l=21u
+xcn  outn outp cap_cmim w=21u l=21u
+clp  outp vss 2p
+cln  outn vss 2p
+.ends lavbiq_heavy
+
+xs20 ib20p ib20n vcm lavbiq_tones f1=85k  f2=90k
+xh20 vdd vss ib20p ib20n ob20p ob20n nbias pbias pcas ncas vcm lavbiq_heavy
+xs21 ib21p ib21n vcm lavbiq_tones f1=95k  f2=100k
+xh21 vdd vss ib21p ib21n ob21p ob21n nbias pbias pcas ncas vcm lavbiq_heavy
+xs22 ib22p ib22n vcm lavbiq_tones f1=105k f2=110k
+xh22 vdd vss ib22p ib22n ob22p ob22n nbias pbias pcas ncas vcm lavbiq_heavy
+
+.save v(ia00p) v(ia00n) v(oa00p) v(oa00n) v(ia01p) v(ia01n) v(oa01p) v(oa01n)
+.save v(ia02p) v(ia02n) v(oa02p) v(oa02n) v(ib10p) v(ib10n) v(ob10p) v(ob10n)
+.save v(ib11p) v(ib11n) v(ob11p) v(ob11n) v(ib12p) v(ib12n) v(ob12p) v(ob12n)
+.save v(ib20p) v(ib20n) v(ob20p) v(ob20n) v(ib21p) v(ib21n) v(ob21p) v(ob21n)
+.save v(ib22p) v(ib22n) v(ob22p) v(ob22n)
+
+.control
+set num_threads=1
+option klu
+
+* Row fits
+ac dec 8 10k 2meg
+wrdata grid_ac.txt v(oa01p,oa01n) v(ob11p,ob11n) v(ob21p,ob21n)
+
+* 50 us to settle, then 200 us, a whole number of periods of every tone
+* and product (all multiples of 5 kHz)
+tran 100n 250u 0 100n
+wrdata grid_tran.txt v(ia00p,ia00n) v(oa00p,oa00n) v(ia01p,ia01n) v(oa01p,oa01n) v(ia02p,ia02n) v(oa02p,oa02n) v(ib10p,ib10n) v(ob10p,ob10n) v(ib11p,ib11n) v(ob11p,ob11n) v(ib12p,ib12n) v(ob12p,ob12n) v(ib20p,ib20n) v(ob20p,ob20n) v(ib21p,ib21n) v(ob21p,ob21n) v(ib22p,ib22n) v(ob22p,ob22n)
+.endc
+.end
