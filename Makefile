@@ -57,10 +57,13 @@ signoff: layout
 # ----------------------------------------------------------------------
 # Long model run
 # ----------------------------------------------------------------------
-# The model bench at slow with 1000 biquad samples; the datasheet records
-# its figures, met or not.
+# The model bench at slow with 1000 biquad samples, with the short test
+# and every figure of the model; the datasheet records them, met or not.
 yield: layout
-	LAVBIQ_MODEL_SAMPLES=1000 LAVBIQ_MODEL_WORKERS=6 signoff sim $(CONFIG) model --corner slow 2>&1 | tee build/yield_slow.txt
+	LAVBIQ_MODEL_SAMPLES=1000 LAVBIQ_MODEL_WORKERS=6 signoff sim $(CONFIG) model --corner slow > build/yield_slow.txt 2>&1; \
+	status=$$?; \
+	cat build/signoff/lavbiq.sim.model/spec/model/slow/command.log >> build/yield_slow.txt; \
+	cat build/yield_slow.txt; exit $$status
 
 # ----------------------------------------------------------------------
 # Generated bench netlist

@@ -57,17 +57,17 @@ def mismatch_header(text, seed):
     Decks that share a seed repeat one another's draws, so each Monte Carlo
     deck gets its own fixed seed, derived from the one signoff hands over.
     """
-    lines, found, seeded = [], 0, False
+    lines, found, seeded = [], set(), False
     for line in text.splitlines():
         match = MISMATCH.match(line)
         if match:
             line = f"{match.group(1)}{match.group(3)}_mismatch"
-            found += 1
+            found.add(match.group(2).lower())
         if SEED.search(line):
             line = SEED.sub(f"seed={seed}", line)
             seeded = True
         lines.append(line)
-    if found < 3 or not seeded:
+    if not {"moslv", "res", "cap"} <= found or not seeded:
         raise BenchError("the header has no MOS, rppd and cap_cmim sections or no seed to replace")
     return "\n".join(lines) + "\n"
 
@@ -148,6 +148,21 @@ def monte_carlo_rows(folder, log, deck_index):
 # Two-tone grid, noise and the whole filter
 # ----------------------------------------------------------------------
 
+def im3_coefficients(time_axis, source, output, low, high, window=GRID_WINDOW):
+    """(lower, upper) third-order coefficients of a two-tone record, 1/V^2.
+
+    lower is the output phasor at 2 low - high over P(low)^2 conj(P(high))
+    of the input phasors, upper the one at 2 high - low over
+    P(high)^2 conj(P(low)), so a memoryless a3 x^3 gives 3 a3 / 4 for both.
+    """
+    tones = tone_phasors(time_axis, source, (low, high), *window)
+    products = tone_phasors(time_axis, output, (2 * low - high, 2 * high - low), *window)
+    if np.min(np.abs(tones)) <= 1e-6 * np.max(np.abs(tones)):
+        raise MeasurementError("an input tone is missing")
+    return (products[0] / (tones[0] ** 2 * np.conj(tones[1])),
+            products[1] / (tones[1] ** 2 * np.conj(tones[0])))
+
+
 def grid_rows(folder):
     frequency, fits = responses(folder / "grid_ac.txt", GRID_ROWS)
     rows = []
@@ -157,12 +172,7 @@ def grid_rows(folder):
         _, f0, quality = section_fit(frequency, fits[row])
         for column, (low, high) in enumerate(GRID_TONES):
             pair = 2 * (row * len(GRID_TONES) + column)
-            source = data[:, 2 * pair + 1]
-            output = data[:, 2 * pair + 3]
-            tones = tone_phasors(time_axis, source, (low, high), *GRID_WINDOW)
-            products = tone_phasors(time_axis, output, (2 * low - high, 2 * high - low), *GRID_WINDOW)
-            lower = products[0] / (tones[0] ** 2 * np.conj(tones[1]))
-            upper = products[1] / (tones[1] ** 2 * np.conj(tones[0]))
+            lower, upper = im3_coefficients(time_axis, data[:, 2 * pair + 1], data[:, 2 * pair + 3], low, high)
             rows.append((row, quality, f0, low, high, lower.real, lower.imag, upper.real, upper.imag))
     return rows
 
@@ -174,10 +184,14 @@ def noise_rows(folder):
     return [(row[0], row[1], row[3]) for row in data]
 
 
-def filter_cutoff(folder):
-    data = read_columns(folder / "filter.txt", 3)
-    magnitude_db = 20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
-    return cutoff(data[:, 0], magnitude_db, magnitude_db[0])
+def filter_cutoffs(folder):
+    """High-range and low-range -3 dB frequencies of the transistor filter, Hz."""
+    frequency, (high, low) = responses(folder / "filter.txt", 2)
+    found = []
+    for response in (high, low):
+        magnitude_db = 20 * np.log10(np.abs(response))
+        found.append(cutoff(frequency, magnitude_db, magnitude_db[0]))
+    return found
 
 
 def write_csv(path, comment, header, rows):
@@ -236,7 +250,8 @@ def main():
         startup_error = max(abs(startup["op_0a"] - startup["started_0a"]), abs(startup["op_0b"] - startup["started_0b"]))
         grid = grid_rows(jobs[("twotone", 0)])
         noise = noise_rows(jobs[("noise", 0)])
-        transistor_khz = filter_cutoff(jobs[("filter", 0)]) / 1e3
+        transistor_hi, transistor_lo = filter_cutoffs(jobs[("filter", 0)])
+        transistor_khz = transistor_hi / 1e3
     except (BenchError, MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -261,6 +276,7 @@ def main():
     cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     print(f"startup_offset_error_uv = {startup_error * 1e6:.3f}")
     print(f"f3db_transistor_khz = {transistor_khz:.4f}")
+    print(f"ratio_transistor = {transistor_lo / transistor_hi:.5f}")
     print(f"cpu_min = {cpu / 60:.3f}")
     return 0
 

@@ -1,4 +1,4 @@
-Lavbiq whole filter, high range, for the model's cutoff error
+Lavbiq whole filter, both ranges, for the model's cutoff error
 * ----------------------------------------------------------------------
 * model_filter.sp  Transistor filter response at the corner
 * ----------------------------------------------------------------------
@@ -9,18 +9,33 @@ Lavbiq whole filter, high range, for the model's cutoff error
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-ecm  cm 0 vcm 0 1
-vinp sp cm dc 0 ac 0.5
-vinn sn cm dc 0 ac 0.5 180
-rinp sp inp 500
-rinn sn inn 500
-xdut vdd vss inp inn outp outn vss vcm lavbiq
-cldp outp vss 2p
-cldn outn vss 2p
+* ----------------------------------------------------------------------
+* High range
+* ----------------------------------------------------------------------
+ecmhi  cmhi 0 vcmhi 0 1
+vinphi sphi cmhi dc 0 ac 0.5
+vinnhi snhi cmhi dc 0 ac 0.5 180
+rinphi sphi inphi 500
+rinnhi snhi innhi 500
+xhi    vdd vss inphi innhi outphi outnhi vss vcmhi lavbiq
+cldphi outphi vss 2p
+cldnhi outnhi vss 2p
+
+* ----------------------------------------------------------------------
+* Low range
+* ----------------------------------------------------------------------
+ecmlo  cmlo 0 vcmlo 0 1
+vinplo splo cmlo dc 0 ac 0.5
+vinnlo snlo cmlo dc 0 ac 0.5 180
+rinplo splo inplo 500
+rinnlo snlo innlo 500
+xlo    vdd vss inplo innlo outplo outnlo vdd vcmlo lavbiq
+cldplo outplo vss 2p
+cldnlo outnlo vss 2p
 
 .control
 set num_threads=1
 ac dec 50 1k 1meg
-wrdata filter.txt v(outp,outn)
+wrdata filter.txt v(outphi,outnhi) v(outplo,outnlo)
 .endc
 .end

@@ -99,10 +99,27 @@ The bank was run alone in both states with ``benches/cells/capbank.sp`` through 
 
 The bank doubles its node when on and vanishes from it when off, so the clamps sit on the right plates (design review R7).
 
-4. Open points
+4. Yield model
+==============
+
+Each item below was met while the model and its bench were built. Figures are from ``signoff sim signoff/lavbiq.toml model`` at the corner named, with biquad B extracted, unless the item says otherwise.
+
+1. **Model cutoff 2.6 % low at tt.** The first cut scaled biquad B to A with capacitor ratios computed for a node loss of 4.8 % of Gm, the figure of the first transistor cut. The folded cell leaves only the sensing resistors, and the Monte Carlo samples of B fit a K of 0.976 (2.5 % loss, 40 samples). The ratios were off by 4 %, and Q of A came out at 0.517 instead of 0.541. The design loss is now 2.5 %, the loss at which both biquads were tuned. The error fell to 0.47 % at tt (40 samples) and 0.003 % at ``slow`` (200 samples).
+
+2. **Every operating point of a Monte Carlo deck through gmin stepping.** With five bias groups and ten biquads in one deck, plain Newton fails within its 100 iterations and gmin stepping takes another 414 (515 in all, 11 s at tt). Starting directly with gmin stepping (``option noopiter``) saves about a fifth. Source stepping alone took 314 iterations and reached the same offsets to 1 nV, but failed with fewer source steps, so it was not kept.
+
+3. **Offsets from a start-up transient would double the bench.** A supply ramp and 25 to 40 us of transient cost 3.4 to 4.1 s a biquad at tt and ``slow``, more than the two AC fits together, and a relaxed tolerance (reltol of 1e-3) moved the settled offset by 40 %. Each sample's offset is therefore read at its operating point, and one bias group a corner, drawn with the first deck's seed, is started from a 1 us supply ramp and compared with its operating point (``startup_offset_error_uv``, 0.005 uV at tt and 0.004 uV at ``slow``).
+
+4. **Half of the stages off the IM3 grid.** With rows at the nominal Q of A and of B only, every sample of B above 1.303 fell outside the grid and took its edge value. A third row, biquad B with 1.3 pF more across its output (Q about 1.37), brackets them. The two-tone step of 100 ns changes the grid coefficients by at most 0.04 dB and 0.13 deg against 50 ns (tt), and halves the time of the grid.
+
+5. **Model bench over its CPU budget.** Each extracted biquad B instance carries its own mismatch model cards, so a deck of ten parses in about 9 s, and its three operating points take about 10 s each. 200 samples, the grid, noise, the start-up check and the whole filter take 20.1 CPU minutes at ``slow`` against the budget of 10 (design review R9), about 10 minutes of wall time on two workers.
+
+5. Open points
 ==============
 
 - The bank switches are close to their threshold at ``slow_cold`` when a plate swings 95 mV below vcm (section 3). The low-range IM3 there is -48.7 dBc (schematic, ``signoff sim`` by hand), against -59.0 dBc at tt with biquad B extracted in CI, and it is run only outside CI.
 - vcm runs from 0.446 V (``fast``) to 0.559 V (``slow``), 0.504 V at tt, and from 0.43 to 0.59 V at the crossings (schematic, ``benches/cells/bias.sp`` through ``signoff sim``). The headroom left at 1.08 V and 85 C is 24 to 55 mV in each stack (extracted, CI run), so a larger signal or a lower supply has little room.
 - The folding margin is lowest when cold (12 mV at ``slow_cold``), because the ``pcas`` drop follows the bias current, which is lowest there.
 - The headroom and stability figures of biquad B rest on its extracted node names (``benches/headroom.py``, ``benches/stability.py``). ``signoff sim --schematic`` cannot run the two-tone bench, because those names do not exist in the schematic.
+- The model's IM3 grid is simulated on nominal biquads at each corner, so mismatch moves a sample's IM3 only through its Q and pole frequency. The model's IM3 spread is therefore narrower than the filter's would be. The yield's IM3 limit of -40 dBc lies about 19 dB from the model's median at ``slow``, so this does not move the yield there, but the model's IM3 figures are not a mismatch result.
+- The model reads each sample's offset at its operating point, not after its own start-up (section 4, item 3).

@@ -155,6 +155,7 @@ def evaluate(folder, transistor_khz, filters=20000, refits=200, seed=1, test=Non
     distributions = fit_distributions(vectors)
     nominal = build_filters(distributions.mean, distributions.mean)
     f3db_model = cutoff_frequency(nominal.high)[0] / 1e3
+    ratio_model = cutoff_frequency(nominal.low)[0] / (f3db_model * 1e3)
 
     generator = np.random.default_rng(point_seed)
     population = bootstrap_filters(distributions, filters, generator)
@@ -171,7 +172,9 @@ def evaluate(folder, transistor_khz, filters=20000, refits=200, seed=1, test=Non
         "f3db_model_khz":  f3db_model,
         "f3db_mean_khz":   float(np.mean(true["f3db_hi_khz"])),
         "f3db_sigma_khz":  float(np.std(true["f3db_hi_khz"], ddof=1)),
+        "ratio_model":     ratio_model,
         "ratio_mean":      float(np.mean(true["ratio"])),
+        "ratio_sigma":     float(np.std(true["ratio"], ddof=1)),
         "yield_pct":       yield_low * 100,
         "yield_point_pct": merit["yield"] * 100,
         "yield_upper_pct": yield_high * 100,

@@ -83,7 +83,7 @@ def distribution_plot(build, out):
         data = read_columns(path, 6)
         level = 20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
         samples.append(cutoff(data[:, 0], level, level[0]) / 1e3)
-    nominal = read_columns(build / SLOW["nominal"], 3)
+    nominal = read_columns(build / SLOW["nominal"], 6)
     level = 20 * np.log10(np.hypot(nominal[:, 1], nominal[:, 2]))
     transistor = cutoff(nominal[:, 0], level, level[0]) / 1e3
 

@@ -4,7 +4,7 @@ Lavbiq is a fourth-order Butterworth Gm-C anti-aliasing filter for IHP SG13G2 on
 
 The filter is two cascaded biquads of one design. Every transconductor in both biquads is the same cell: an NMOS pair with an rppd degeneration resistor, folded into PMOS cascodes over cascoded NMOS sinks. Its Gm is the inverse of the degeneration resistor plus a MOS term that a constant-gm bias ties to another rppd resistor, so the cutoff follows 1/(R C) of two kit passives, and Q, cutoff and range are set by capacitor ratios alone. A switched cap_cmim bank at every integrating node doubles the node's capacitance for the low range. Biquad B is drawn (`layout/biquad_b.py`) and every whole-filter figure is simulated with its extracted netlist.
 
-A Python model that predicts yield loss, overkill and defect level of a short production test from biquad Monte Carlo samples belongs to the project as well. It is not built yet (section 4).
+A Python model (package `lavbiq`, numpy and scipy) predicts the yield, yield loss, overkill and defect level of a short production test from biquad B Monte Carlo samples, without a Monte Carlo of the whole filter. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -82,8 +82,9 @@ Three commands do all the work from a clone with the kit under `PDK_ROOT`.
 | `make layout` | Draws biquad B with the kit's PCells into `build/gds/lavbiq_biquad_b.gds` |
 | `make typical` | Runs the filter at tt in both ranges (AC sweep, high-range and low-range two-tone transients), prints the figures, and writes PNG plots to `build/plots/` |
 | `make test` | Runs the pytest tests, draws biquad B, then `signoff run signoff/biquad.toml` and `signoff run signoff/lavbiq.toml`, whole, then prints `signoff/pending`. This is the command that `.ci/run` calls |
+| `make yield` | Runs the model bench at `slow` with 1000 biquad samples on six workers and writes its output to `build/yield_slow.txt`. The datasheet records its last run |
 
-`make plots` copies the typical plots and a picture of the layout into `doc/`, where the committed copies were made by it. `make headroom` rewrites `benches/twotone_headroom.inc`, the replica devices of the two-tone bench, after a change to the transconductor or the biquads.
+`make plots` also runs the filter's `ac` bench with 30 mismatch samples and the model bench at `slow` (`make slow`), then copies the plots and a picture of the layout into `doc/`, where the committed copies were made by it. `make headroom` rewrites `benches/twotone_headroom.inc`, the replica devices of the two-tone bench, after a change to the transconductor or the biquads.
 
 The project needs these tools on the machine:
 
@@ -106,8 +107,8 @@ The design review table is `doc/design_review.rst`, and the failures met on the 
 |---|---|
 | `cells/` | One SPICE subcircuit a block |
 | `layout/` | The klayout.db script that draws biquad B, and the one that pictures it |
-| `benches/` | The ngspice decks that `signoff` runs, the stability bench's probe writer, the generator of the two-tone bench's replica devices, and each block's own short bench in `benches/cells/` |
-| `lavbiq/` | Measurements made outside ngspice (IM3, Butterworth deviation, section fit), the lossy biquad equations, the second-order fit and the plots |
+| `benches/` | The ngspice decks that `signoff` runs, the stability bench's probe writer, the generator of the two-tone bench's replica devices, the model bench (`model.py` and its decks `model_*.sp`), and each block's own short bench in `benches/cells/` |
+| `lavbiq/` | Measurements made outside ngspice (IM3, Butterworth deviation, section fit), the lossy biquad equations, the second-order fit, the plots, and the yield model (`samples`, `cascade`, `shorttest`, `model`) |
 | `tests/` | pytest tests, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | `lavbiq.toml` (whole filter), `biquad.toml` (drawn biquad B), the copy of the locked limits, and `pending` |
-| `doc/` | Design review table, design notes, plots |
+| `doc/` | Datasheet, design review table, design notes, plots |
