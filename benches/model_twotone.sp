@@ -9,65 +9,63 @@ Lavbiq biquad IM3 grid, three rows of Q and three tone pairs
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-xbias vdd vss nbias pbias pcas ncas vcm lavbiq_bias
+* ----------------------------------------------------------------------
+* Grid points
+* ----------------------------------------------------------------------
+* Each point carries its own bias, because one bias for every biquad of
+* the deck started dead at fast through ngspice's transient fallback. Two
+* tones of 80 mV peak differential each, cosine at t = 0, around vcm; the
+* ac values serve the fit of each biquad's Q and pole.
 
-* ----------------------------------------------------------------------
-* Tone sources
-* ----------------------------------------------------------------------
-* Two tones of 80 mV peak differential each, cosine at t = 0, around vcm.
-* The ac values serve the fit of each biquad's Q and pole.
-.subckt lavbiq_tones inp inn vcm f1=95k f2=100k
-ecm  cm  0   vcm 0 1
-vp1  inp tp  dc 0 ac 0.5     sin(0 40m {f1} 0 0 90)
-vp2  tp  cm  dc 0            sin(0 40m {f2} 0 0 90)
-vn1  inn tn  dc 0 ac 0.5 180 sin(0 40m {f1} 0 0 270)
-vn2  tn  cm  dc 0            sin(0 40m {f2} 0 0 270)
-.ends lavbiq_tones
-
-* ----------------------------------------------------------------------
 * Row 0, biquad A (Q 0.54)
-* ----------------------------------------------------------------------
-xs00 ia00p ia00n vcm lavbiq_tones f1=85k  f2=90k
-xa00 vdd vss ia00p ia00n oa00p oa00n vss nbias pbias pcas ncas vcm lavbiq_biquad_a
-xs01 ia01p ia01n vcm lavbiq_tones f1=95k  f2=100k
-xa01 vdd vss ia01p ia01n oa01p oa01n vss nbias pbias pcas ncas vcm lavbiq_biquad_a
-xs02 ia02p ia02n vcm lavbiq_tones f1=105k f2=110k
-xa02 vdd vss ia02p ia02n oa02p oa02n vss nbias pbias pcas ncas vcm lavbiq_biquad_a
+.subckt lavbiq_point_a vdd vss inp inn outp outn f1=95k f2=100k
+xbias vdd vss nbias pbias pcas ncas vcm lavbiq_bias
+ecm   cm  0   vcm 0 1
+vp1   inp tp  dc 0 ac 0.5     sin(0 40m {f1} 0 0 90)
+vp2   tp  cm  dc 0            sin(0 40m {f2} 0 0 90)
+vn1   inn tn  dc 0 ac 0.5 180 sin(0 40m {f1} 0 0 270)
+vn2   tn  cm  dc 0            sin(0 40m {f2} 0 0 270)
+xq    vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm lavbiq_biquad_a
+.ends lavbiq_point_a
 
-* ----------------------------------------------------------------------
 * Row 1, biquad B (Q 1.31) with the sampling loads
-* ----------------------------------------------------------------------
-xs10 ib10p ib10n vcm lavbiq_tones f1=85k  f2=90k
-xb10 vdd vss ib10p ib10n ob10p ob10n vss nbias pbias pcas ncas vcm lavbiq_biquad_b
-cl10p ob10p vss 2p
-cl10n ob10n vss 2p
-xs11 ib11p ib11n vcm lavbiq_tones f1=95k  f2=100k
-xb11 vdd vss ib11p ib11n ob11p ob11n vss nbias pbias pcas ncas vcm lavbiq_biquad_b
-cl11p ob11p vss 2p
-cl11n ob11n vss 2p
-xs12 ib12p ib12n vcm lavbiq_tones f1=105k f2=110k
-xb12 vdd vss ib12p ib12n ob12p ob12n vss nbias pbias pcas ncas vcm lavbiq_biquad_b
-cl12p ob12p vss 2p
-cl12n ob12n vss 2p
+.subckt lavbiq_point_b vdd vss inp inn outp outn f1=95k f2=100k
+xbias vdd vss nbias pbias pcas ncas vcm lavbiq_bias
+ecm   cm  0   vcm 0 1
+vp1   inp tp  dc 0 ac 0.5     sin(0 40m {f1} 0 0 90)
+vp2   tp  cm  dc 0            sin(0 40m {f2} 0 0 90)
+vn1   inn tn  dc 0 ac 0.5 180 sin(0 40m {f1} 0 0 270)
+vn2   tn  cm  dc 0            sin(0 40m {f2} 0 0 270)
+xq    vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm lavbiq_biquad_b
+clp   outp vss 2p
+cln   outn vss 2p
+.ends lavbiq_point_b
 
-* ----------------------------------------------------------------------
-* Row 2, biquad B with 1.3 pF more across its output (Q about 1.37)
-* ----------------------------------------------------------------------
-* It lies above every sample of B, so no sample falls off the grid.
-.subckt lavbiq_heavy vdd vss inp inn outp outn nbias pbias pcas ncas vcm
-xb   vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm lavbiq_biquad_b
-xcp  outp outn cap_cmim w=21u l=21u
-xcn  outn outp cap_cmim w=21u l=21u
-clp  outp vss 2p
-cln  outn vss 2p
-.ends lavbiq_heavy
+* Row 2, biquad B with 1.3 pF more across its output (Q about 1.37). It lies
+* above every sample of B, so no sample falls off the grid.
+.subckt lavbiq_point_heavy vdd vss inp inn outp outn f1=95k f2=100k
+xbias vdd vss nbias pbias pcas ncas vcm lavbiq_bias
+ecm   cm  0   vcm 0 1
+vp1   inp tp  dc 0 ac 0.5     sin(0 40m {f1} 0 0 90)
+vp2   tp  cm  dc 0            sin(0 40m {f2} 0 0 90)
+vn1   inn tn  dc 0 ac 0.5 180 sin(0 40m {f1} 0 0 270)
+vn2   tn  cm  dc 0            sin(0 40m {f2} 0 0 270)
+xq    vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm lavbiq_biquad_b
+xcp   outp outn cap_cmim w=21u l=21u
+xcn   outn outp cap_cmim w=21u l=21u
+clp   outp vss 2p
+cln   outn vss 2p
+.ends lavbiq_point_heavy
 
-xs20 ib20p ib20n vcm lavbiq_tones f1=85k  f2=90k
-xh20 vdd vss ib20p ib20n ob20p ob20n nbias pbias pcas ncas vcm lavbiq_heavy
-xs21 ib21p ib21n vcm lavbiq_tones f1=95k  f2=100k
-xh21 vdd vss ib21p ib21n ob21p ob21n nbias pbias pcas ncas vcm lavbiq_heavy
-xs22 ib22p ib22n vcm lavbiq_tones f1=105k f2=110k
-xh22 vdd vss ib22p ib22n ob22p ob22n nbias pbias pcas ncas vcm lavbiq_heavy
+xa00 vdd vss ia00p ia00n oa00p oa00n lavbiq_point_a     f1=85k  f2=90k
+xa01 vdd vss ia01p ia01n oa01p oa01n lavbiq_point_a     f1=95k  f2=100k
+xa02 vdd vss ia02p ia02n oa02p oa02n lavbiq_point_a     f1=105k f2=110k
+xb10 vdd vss ib10p ib10n ob10p ob10n lavbiq_point_b     f1=85k  f2=90k
+xb11 vdd vss ib11p ib11n ob11p ob11n lavbiq_point_b     f1=95k  f2=100k
+xb12 vdd vss ib12p ib12n ob12p ob12n lavbiq_point_b     f1=105k f2=110k
+xh20 vdd vss ib20p ib20n ob20p ob20n lavbiq_point_heavy f1=85k  f2=90k
+xh21 vdd vss ib21p ib21n ob21p ob21n lavbiq_point_heavy f1=95k  f2=100k
+xh22 vdd vss ib22p ib22n ob22p ob22n lavbiq_point_heavy f1=105k f2=110k
 
 .save v(ia00p) v(ia00n) v(oa00p) v(oa00n) v(ia01p) v(ia01n) v(oa01p) v(oa01n)
 .save v(ia02p) v(ia02n) v(oa02p) v(oa02n) v(ib10p) v(ib10n) v(ob10p) v(ob10n)
