@@ -128,6 +128,13 @@ def section_fit(frequency, response):
     return fit_biquad(frequency, response, upper=frequency[below[0]])
 
 
+def alive(name, *gains):
+    """A bias left in its zero-current state gives a DC gain near zero."""
+    for gain in gains:
+        if not 0.9 < gain < 1.05:
+            raise BenchError(f"{name}: DC gain {gain:.4g}, so its bias did not start at the operating point")
+
+
 def monte_carlo_rows(folder, log, deck_index):
     values = printed(log, folder)
     count = GROUPS_PER_DECK * len(MEMBERS)
@@ -142,6 +149,7 @@ def monte_carlo_rows(folder, log, deck_index):
                 raise BenchError(f"{folder.name}: the deck printed no {name}")
             k_hi, f0_hi, q_hi = section_fit(frequency_hi, high[index])
             k_lo, f0_lo, q_lo = section_fit(frequency_lo, low[index])
+            alive(f"{folder.name}, group {group}{member}", k_hi, k_lo)
             rows.append((deck_index * GROUPS_PER_DECK + group, member_index,
                          k_hi, f0_hi, q_hi, k_lo, f0_lo, q_lo, values[name]))
     return rows
@@ -172,7 +180,8 @@ def grid_rows(folder):
     data = read_columns(folder / "grid_tran.txt", 2 * 2 * GRID_ROWS * len(GRID_TONES))
     time_axis = data[:, 0]
     for row in range(GRID_ROWS):
-        _, f0, quality = section_fit(frequency, fits[row])
+        gain, f0, quality = section_fit(frequency, fits[row])
+        alive(f"{folder.name}, row {row}", gain)
         for column, (low, high) in enumerate(GRID_TONES):
             pair = 2 * (row * len(GRID_TONES) + column)
             lower, upper = im3_coefficients(time_axis, data[:, 2 * pair + 1], data[:, 2 * pair + 3], low, high)

@@ -50,9 +50,10 @@ x4 vdd vss lo lavbiq_group
 .control
 set num_threads=1
 option klu
-* Plain Newton never converges on this many instances, so the operating
-* point starts from gmin stepping and saves about a fifth of its time.
-option noopiter
+* Every operating point is a 40 us transient from zero. gmin stepping left
+* some bias groups in their zero-current state at fast, and plain Newton
+* does not converge on this many instances.
+optran 0 0 0 1u 40u 0
 
 * ----------------------------------------------------------------------
 * Offsets, high range

@@ -114,6 +114,12 @@ Each item below was met while the model and its bench were built. Figures are fr
 
 5. **Model bench over its CPU budget.** Each extracted biquad B instance carries its own mismatch model cards, so a deck of ten parses in about 9 s, and its three operating points take about 10 s each. 200 samples, the grid, noise, the start-up check and the whole filter take 20.1 CPU minutes at ``slow`` against the budget of 10 (design review R9), about 10 minutes of wall time on two workers.
 
+6. **IM3 grid dead at fast.** The grid deck first fed all nine of its biquads from one bias. At ``fast`` its operating point failed through gmin and source stepping, ngspice fell back to a transient operating point, and the bias stayed off, so every grid biquad had a gain of 2e-4 and the bench stopped on a fit that never fell 20 dB. Every grid point now has its own bias, as the Monte Carlo decks have, and the bench refuses any deck whose operating point came from the transient fallback. The grid at ``fast`` then converged through gmin stepping (run by hand on the bench's own header and netlist).
+
+7. **Low-range cutoff of the model 1.1 % low at slow_cold.** The model's nominal ratio there is 0.4912 against 0.4967 for the transistor filter, while the high range agrees to 0.11 % (the faults run of ``signoff run --only faults`` on revision ef81675). The bank switches are near their threshold at ``slow_cold`` (section 1, item 6), so the banks add a loss angle, a loss that grows with the node capacitance, while the lossy scaling assumes a loss that follows Gm. Scaling the low range by the change of 1/Q that the banks make in biquad B gave 0.4936, closer but not better at ``slow``, so it was not kept. The bench prints the transistor filter's ratio beside the model's (``ratio_transistor``, ``ratio_model``).
+
+8. **Bias groups dead at fast.** In the first CI run of the bench (revision 2844f1c, stopped once it had failed) a Monte Carlo deck at ``fast`` failed its low-range operating point through gmin and source stepping, and the bench refused the transient fallback. Run by hand, the same deck's high-range operating point, found by gmin stepping, had left some bias groups at zero current (lowest high-range K 0.0098), while a transient operating point gave every biquad a K of 0.975 in both ranges. The Monte Carlo decks now take every operating point from a 40 us transient from zero (``optran``), and the bench checks each sample's DC gain, so a dead bias fails the run. This version has not yet run through CI.
+
 5. Open points
 ==============
 
@@ -123,3 +129,4 @@ Each item below was met while the model and its bench were built. Figures are fr
 - The headroom and stability figures of biquad B rest on its extracted node names (``benches/headroom.py``, ``benches/stability.py``). ``signoff sim --schematic`` cannot run the two-tone bench, because those names do not exist in the schematic.
 - The model's IM3 grid is simulated on nominal biquads at each corner, so mismatch moves a sample's IM3 only through its Q and pole frequency. The model's IM3 spread is therefore narrower than the filter's would be. The yield's IM3 limit of -40 dBc lies about 19 dB from the model's median at ``slow``, so this does not move the yield there, but the model's IM3 figures are not a mismatch result.
 - The model reads each sample's offset at its operating point, not after its own start-up (section 4, item 3).
+- The model's low-range cutoff is 1.1 % low at ``slow_cold`` (section 4, item 7), so its ratio there is pessimistic.

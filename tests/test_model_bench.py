@@ -123,3 +123,9 @@ def test_garbled_response_file_fails(tmp_path):
 def test_missing_sample_deck_output_fails(tmp_path):
     with pytest.raises(MeasurementError):
         model.monte_carlo_rows(tmp_path, "vos_0a = 1e-3\n", 0)
+
+
+@pytest.mark.parametrize("gain", [0.012, 1.2])
+def test_a_dead_or_impossible_gain_fails(gain):
+    with pytest.raises(model.BenchError):
+        model.alive("sample", 0.976, gain)
