@@ -71,7 +71,7 @@ The rows held at one corner or over mismatch are given in the next table, from t
 
 Biquad B alone is judged by `signoff run signoff/biquad.toml`: zero DRC errors, an LVS match, and the Q fitted to its own response between biquad A and the loads, 1.298 to 1.313 over the five corners against a window of 1.280 to 1.333. The drawn block measures 600 by 509 um (305,440 um2), and is shown in `doc/biquad_b_layout.png`.
 
-The headroom rows, the start-up leg, the operating-point checks, the Butterworth rows and the mismatch rows are the project's own. The model rows (-3 dB agreement and bootstrapped yield) are not measured yet. The typical response and the two-tone spectra, from `make plots`, are in `doc/response.png`, `doc/twotone.png` and `doc/twotone_lo.png`.
+The headroom rows, the start-up leg, the operating-point checks, the Butterworth rows and the mismatch rows are the project's own. The model rows (-3 dB agreement and bootstrapped yield) have not yet passed a CI run (section 4). The typical response and the two-tone spectra, from `make plots`, are in `doc/response.png`, `doc/twotone.png` and `doc/twotone_lo.png`.
 
 ## 3. Use
 
@@ -97,7 +97,7 @@ The project needs these tools on the machine:
 
 ## 4. Status
 
-The whole filter runs at every corner with biquad B extracted, and every row is met except the model's. What is not built is listed, with its reason, in `signoff/pending`: the yield model and its bench with its two rows, the planted fault on the model, and the datasheet. The planted start-up fault (`tests/faults/startup_kick_gate.patch`) and the planted layout fault (`tests/faults/layout_mirror_half.patch`) are caught by the `startup` row and by LVS.
+The whole filter runs at every corner with biquad B extracted, and every row outside the model is met in the CI run recorded above. The yield model, its bench (`model`), the planted fault on the model and a draft of the datasheet are built. The model bench met both model rows at tt, `slow` and `slow_cold` in a `signoff run --only faults` on revision ef81675 (largest cutoff error 0.37 %, yield at `slow` 100 %, lower bound), and its fault (`tests/faults/bias_mirror_ratio.patch`) gave a yield of 0 % there. At `fast` its Monte Carlo decks left some bias groups dead, and the decks now take their operating points from a transient, which has not yet run through CI. `signoff/pending` lists the two model rows and the datasheet for that reason. The planted start-up fault and the planted layout fault are caught by the `startup` row and by LVS.
 
 The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
 
