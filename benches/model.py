@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lavbiq.fit import fit_biquad                                    # noqa: E402
-from lavbiq.measure import MeasurementError, cutoff, read_columns, tone_phasors   # noqa: E402
+from lavbiq.measure import MeasurementError, cutoff, read_columns, section, tone_phasors   # noqa: E402
 
 GROUPS_PER_DECK = 5
 MEMBERS = ("a", "b")
@@ -120,14 +120,6 @@ def responses(path, count):
     return frequency, [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(count)]
 
 
-def section_fit(frequency, response):
-    """(K, f0, Q) fitted up to where the response is 20 dB down."""
-    below = np.nonzero(np.abs(response) < 0.1 * np.abs(response[0]))[0]
-    if below.size == 0:
-        raise MeasurementError("a response never falls 20 dB")
-    return fit_biquad(frequency, response, upper=frequency[below[0]])
-
-
 def alive(name, *gains):
     """A bias left in its zero-current state gives a DC gain near zero."""
     for gain in gains:
@@ -147,8 +139,8 @@ def monte_carlo_rows(folder, log, deck_index):
             name = f"vos_{group}{member}"
             if name not in values:
                 raise BenchError(f"{folder.name}: the deck printed no {name}")
-            k_hi, f0_hi, q_hi = section_fit(frequency_hi, high[index])
-            k_lo, f0_lo, q_lo = section_fit(frequency_lo, low[index])
+            k_hi, f0_hi, q_hi = section(frequency_hi, 1, high[index])
+            k_lo, f0_lo, q_lo = section(frequency_lo, 1, low[index])
             alive(f"{folder.name}, group {group}{member}", k_hi, k_lo)
             rows.append((deck_index * GROUPS_PER_DECK + group, member_index,
                          k_hi, f0_hi, q_hi, k_lo, f0_lo, q_lo, values[name]))
@@ -180,7 +172,7 @@ def grid_rows(folder):
     data = read_columns(folder / "grid_tran.txt", 2 * 2 * GRID_ROWS * len(GRID_TONES))
     time_axis = data[:, 0]
     for row in range(GRID_ROWS):
-        gain, f0, quality = section_fit(frequency, fits[row])
+        gain, f0, quality = section(frequency, 1, fits[row])
         alive(f"{folder.name}, row {row}", gain)
         for column, (low, high) in enumerate(GRID_TONES):
             pair = 2 * (row * len(GRID_TONES) + column)
@@ -193,12 +185,14 @@ def noise_rows(folder):
     data = read_columns(folder / "noise.txt", 4)
     if not np.array_equal(data[:, 0], data[:, 2]):
         raise MeasurementError("noise.txt: the two spectra do not share one frequency axis")
+    alive(f"{folder.name}, biquad B", data[0, 1] / data[0, 3])
     return [(row[0], row[1], row[3]) for row in data]
 
 
 def filter_cutoffs(folder):
     """High-range and low-range -3 dB frequencies of the transistor filter, Hz."""
     frequency, (high, low) = responses(folder / "filter.txt", 2)
+    alive(f"{folder.name}, whole filter", abs(high[0]), abs(low[0]))
     found = []
     for response in (high, low):
         magnitude_db = 20 * np.log10(np.abs(response))
@@ -257,9 +251,13 @@ def main():
         for index in range(decks):
             rows += monte_carlo_rows(jobs[("mc", index)], logs[("mc", index)], index)
         startup = printed(logs[("startup", 0)], jobs[("startup", 0)])
-        if not {"op_0a", "op_0b", "started_0a", "started_0b"} <= startup.keys():
-            raise BenchError("startup: the deck printed no operating point or settled offset")
-        startup_error = max(abs(startup["op_0a"] - startup["started_0a"]), abs(startup["op_0b"] - startup["started_0b"]))
+        if not {"started_0a", "started_0b"} <= startup.keys():
+            raise BenchError("startup: the deck printed no settled offset")
+        # the first two samples, as their deck's operating point gave them
+        startup_error = max(abs(rows[0][-1] - startup["started_0a"]), abs(rows[1][-1] - startup["started_0b"]))
+        if startup_error > 100e-6:
+            raise BenchError(f"startup: offsets {startup_error * 1e6:.1f} uV from the operating point's, "
+                             "so the operating point is not the state that the filter starts into")
         grid = grid_rows(jobs[("twotone", 0)])
         noise = noise_rows(jobs[("noise", 0)])
         transistor_hi, transistor_lo = filter_cutoffs(jobs[("filter", 0)])

@@ -1,4 +1,4 @@
-Lavbiq biquad B offsets after start-up against the operating point
+Lavbiq biquad B offsets after a start-up from a supply ramp
 * ----------------------------------------------------------------------
 * model_startup.sp  One bias group started from a supply ramp
 * ----------------------------------------------------------------------
@@ -6,8 +6,9 @@ Lavbiq biquad B offsets after start-up against the operating point
 .include header.spice
 .include netlist.spice
 
-* The DC value serves the operating point, the ramp the transient.
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+* Drawn with the first Monte Carlo deck's seed and built as its first group,
+* so its two biquads are that deck's first two samples.
+vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 vlo lo  0 dc 0
 
@@ -36,14 +37,6 @@ x0 vdd vss lo lavbiq_group
 .control
 set num_threads=1
 option klu
-* Plain Newton never converges on this many instances, so the operating
-* point starts from gmin stepping and saves about a fifth of its time.
-option noopiter
-
-op
-let op_0a = v(x0.outpa) - v(x0.outna)
-let op_0b = v(x0.outpb) - v(x0.outnb)
-print op_0a op_0b
 
 * The filter settles within 26 us of the ramp at every corner, so the
 * last 10 us of 80 us are settled.

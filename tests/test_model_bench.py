@@ -2,7 +2,6 @@
 # test_model_bench.py  Header, fits and IM3 coefficients of the model bench
 # ----------------------------------------------------------------------
 
-import math
 import sys
 from pathlib import Path
 
@@ -12,7 +11,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 import model  # noqa: E402
 
-from lavbiq.biquad import response  # noqa: E402
 from lavbiq.measure import MeasurementError  # noqa: E402
 
 HEADER = """* slow
@@ -51,26 +49,6 @@ def test_header_without_seed_or_sections_fails(remove):
     text = "\n".join(line for line in HEADER.splitlines() if remove not in line) + "\n"
     with pytest.raises(model.BenchError):
         model.mismatch_header(text, 2)
-
-
-# ----------------------------------------------------------------------
-# Section fit
-# ----------------------------------------------------------------------
-
-def test_section_fit_returns_a_known_biquad():
-    frequency = np.logspace(4, math.log10(2e6), 19)
-    gm, c1, c2, loss = 12.1e-6, 7.7e-12, 13.1e-12, 0.025 * 12.1e-6
-    gain, pole, quality = model.section_fit(frequency, response(frequency, gm, c1, c2, loss, loss))
-    expected = 1 / (1 + 0.025 * 1.025)
-    assert gain == pytest.approx(expected, rel=1e-6)
-    assert pole == pytest.approx(math.sqrt(gm * gm * (1 + 0.025 * 1.025) / (c1 * c2)) / (2 * math.pi), rel=1e-6)
-    assert quality > 1
-
-
-def test_section_fit_of_a_flat_response_fails():
-    frequency = np.logspace(4, 6, 10)
-    with pytest.raises(MeasurementError):
-        model.section_fit(frequency, np.ones(10, dtype=complex))
 
 
 # ----------------------------------------------------------------------
