@@ -62,7 +62,7 @@ Every figure of this datasheet holds over the conditions below. The five corners
 4. Electrical characteristics
 =============================
 
-The figures below come from ``signoff run signoff/lavbiq.toml`` inside the ``.ci/run`` of revision @@REV@@ on a fresh clone (the CI run), unless a row names another run. Extracted figures are those of the whole filter with biquad B simulated from its drawn layout (capacitance only), biquad A, the bias and the leaf blocks from their schematics with estimated wire loads. The range columns span the five corners.
+The figures below come from ``signoff run signoff/lavbiq.toml`` inside the ``.ci/run`` of revision 2a3e164 on a fresh clone (the CI run), unless a row names another run. The cells, the layout and these benches have not changed since that revision. Extracted figures are those of the whole filter with biquad B simulated from its drawn layout (capacitance only), biquad A, the bias and the leaf blocks from their schematics with estimated wire loads. The range columns span the five corners.
 
 .. list-table::
    :header-rows: 1

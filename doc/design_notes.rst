@@ -106,9 +106,9 @@ Each item below was met while the model and its bench were built. Figures are fr
 
 1. **Model cutoff 2.6 % low at tt.** The first cut scaled biquad B to A with capacitor ratios computed for a node loss of 4.8 % of Gm, the figure of the first transistor cut. The folded cell leaves only the sensing resistors, and the Monte Carlo samples of B fit a K of 0.976 (2.5 % loss, 40 samples). The ratios were off by 4 %, and Q of A came out at 0.517 instead of 0.541. The design loss is now 2.5 %, the loss at which both biquads were tuned. The error fell to 0.47 % at tt (40 samples) and 0.003 % at ``slow`` (200 samples).
 
-2. **Every operating point of a Monte Carlo deck through gmin stepping.** With five bias groups and ten biquads in one deck, plain Newton fails within its 100 iterations and gmin stepping takes another 414 (515 in all, 11 s at tt). Starting directly with gmin stepping (``option noopiter``) saves about a fifth. Source stepping alone took 314 iterations and reached the same offsets to 1 nV, but failed with fewer source steps, so it was not kept.
+2. **Every operating point of a Monte Carlo deck through gmin stepping.** With five bias groups and ten biquads in one deck, plain Newton fails within its 100 iterations and gmin stepping takes another 414 (515 in all, 11 s at tt). Starting directly with gmin stepping (``option noopiter``) saved about a fifth. Source stepping alone took 314 iterations and reached the same offsets to 1 nV, but failed with fewer source steps, so it was not kept. Gmin stepping was later found to leave bias groups dead at ``fast`` (item 8), and was replaced.
 
-3. **Offsets from a start-up transient would double the bench.** A supply ramp and 25 to 40 us of transient cost 3.4 to 4.1 s a biquad at tt and ``slow``, more than the two AC fits together, and a relaxed tolerance (reltol of 1e-3) moved the settled offset by 40 %. Each sample's offset is therefore read at its operating point, and one bias group a corner, drawn with the first deck's seed, is started from a 1 us supply ramp and compared with its operating point (``startup_offset_error_uv``, 0.005 uV at tt and 0.004 uV at ``slow``).
+3. **Offsets from a start-up transient would double the bench.** A supply ramp and 25 to 40 us of transient cost 3.4 to 4.1 s a biquad at tt and ``slow``, more than the two AC fits together, and a relaxed tolerance (reltol of 1e-3) moved the settled offset by 40 %. Each sample's offset is therefore read at its operating point, and one bias group a corner, drawn with the first deck's seed, is started from a 1 us supply ramp and compared with the first two samples of that deck (``startup_offset_error_uv``, 0.005 uV at tt and 0.004 uV at ``slow`` with the gmin-stepped operating point). The bench fails above 100 uV.
 
 4. **Half of the stages off the IM3 grid.** With rows at the nominal Q of A and of B only, every sample of B above 1.303 fell outside the grid and took its edge value. A third row, biquad B with 1.3 pF more across its output (Q about 1.37), brackets them. The two-tone step of 100 ns changes the grid coefficients by at most 0.04 dB and 0.13 deg against 50 ns (tt), and halves the time of the grid.
 
@@ -118,7 +118,7 @@ Each item below was met while the model and its bench were built. Figures are fr
 
 7. **Low-range cutoff of the model 1.1 % low at slow_cold.** The model's nominal ratio there is 0.4912 against 0.4967 for the transistor filter, while the high range agrees to 0.11 % (the faults run of ``signoff run --only faults`` on revision ef81675). The bank switches are near their threshold at ``slow_cold`` (section 1, item 6), so the banks add a loss angle, a loss that grows with the node capacitance, while the lossy scaling assumes a loss that follows Gm. Scaling the low range by the change of 1/Q that the banks make in biquad B gave 0.4936, closer but not better at ``slow``, so it was not kept. The bench prints the transistor filter's ratio beside the model's (``ratio_transistor``, ``ratio_model``).
 
-8. **Bias groups dead at fast.** In the first CI run of the bench (revision 2844f1c, stopped once it had failed) a Monte Carlo deck at ``fast`` failed its low-range operating point through gmin and source stepping, and the bench refused the transient fallback. Run by hand, the same deck's high-range operating point, found by gmin stepping, had left some bias groups at zero current (lowest high-range K 0.0098), while a transient operating point gave every biquad a K of 0.975 in both ranges. The Monte Carlo decks now take every operating point from a 40 us transient from zero (``optran``), and the bench checks each sample's DC gain, so a dead bias fails the run. This version has not yet run through CI.
+8. **Bias groups dead at fast.** In the first CI run of the bench (revision 2844f1c, stopped once it had failed) a Monte Carlo deck at ``fast`` failed its low-range operating point through gmin and source stepping, and the bench refused the transient fallback. Run by hand, the same deck's high-range operating point, found by gmin stepping, had left some bias groups at zero current (lowest high-range K 0.0098), while a transient operating point gave every biquad a K of 0.975 in both ranges. The Monte Carlo decks now take every operating point from a 40 us transient from zero with the supply at its DC value (``optran``), and the bench checks the DC gain of every sample, grid point, the noise biquad and the whole filter, so a dead bias fails the run. A first version of the start-up check compared a deck's own ``optran`` operating point with its ramped start-up, but ``optran`` holds a ramped source at its value at t = 0, so that operating point had no supply and read an offset of 0. The check now compares the ramped start-up with the Monte Carlo deck's own first two samples.
 
 5. Open points
 ==============

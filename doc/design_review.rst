@@ -39,8 +39,8 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The model scales biquad B to A with the lossless Q = sqrt(C2/C1), which puts the model's -3 dB frequency 4.5 % low at tt.
      - High
      - Scale with the lossy biquad equations. ``lavbiq.biquad`` carries them and is tested on a round trip with 5 % loss.
-     - The model and its test against an analytic A, and the locked ``model_f3db_error`` row.
-     - Pending, the model is not built yet.
+     - ``tests/test_model.py`` (a biquad with a known 5 % loss scaled to A matches the analytic A within 0.1 %, and the lossless mapping misses it), and the locked ``model_f3db_error`` row at every corner.
+     - @@R4@@
    * - R5
      - The passband gain budget counted only the sensing resistors. With 2 % output conductance a cell the tones lose 1.64 dB.
      - High
@@ -63,20 +63,20 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The model saw no offset, and its reading of the offset limit was not stated.
      - Medium
      - Each Monte Carlo sample stores its DC output offset, and the model reports the offset sigma against the 8 mV limit.
-     - The model's offset sigma against ``offset`` at tt.
-     - Pending, the model is not built yet. The ``offset`` bench gives 2.93 to 2.96 mV sigma.
+     - The model bench's ``offset_sigma_mv`` against ``offset`` (30 samples at tt, ``slow`` and ``fast``). Offsets are read at each sample's operating point, a 40 us transient from zero, and a start-up from a supply ramp of one bias group a corner must reproduce them within 100 uV (``startup_offset_error_uv``). The yield counts the per-part limits (cutoff, ratio, IM3), as the datasheet says.
+     - @@R8@@
    * - R9
      - The model bench did not fit its CPU budget.
      - Medium
      - Many biquad instances in one deck, 10 CPU minutes a corner, the model's fault aimed at the yield row.
-     - CI time in the README, and the model bench's own time as a figure.
-     - Pending, the model is not built yet.
+     - CI time in the README, and the model bench's own time as a figure (``cpu_min``). The model's fault ``fault_model`` is aimed at ``model_yield`` (``slow`` only).
+     - @@R9@@
    * - R10
      - About 100 samples cannot support a 99 % yield or a 0.5 % defect level.
      - Medium
      - At least 200 samples a corner, the yield printed as the lower end of its 95 % interval, a recorded 1000-sample run.
-     - Model tests with a known yield, and the recorded long run.
-     - Pending, the model is not built yet.
+     - ``tests/test_model.py`` (a known yield of 96.63 % is recovered inside its interval), 200 samples a corner in CI, and ``make yield`` (1000 samples at ``slow``).
+     - @@R10@@
    * - R11
      - The input pair works at the edge of saturation, because its drain sits at its gate's common mode, and no row watches it.
      - High
@@ -99,8 +99,8 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The short production test is undefined, so the defect level has no fixed meaning.
      - Medium
      - The short test is a model input, printed with every result.
-     - A model test in which two test definitions give defect levels computed by hand.
-     - Pending, the model is not built yet.
+     - ``tests/test_model.py`` (two test definitions give the hand-computed defect levels of 1/6 and 1/5 on ten parts), and the test definition printed by every model run (datasheet, section 6.2).
+     - @@R14@@
    * - R15
      - A drawn biquad B cannot pass LVS with estimated wire loads inside it.
      - Medium
