@@ -190,7 +190,7 @@ The model's distribution of the high-range cutoff at ``slow`` is shown below aga
 6.1 Model
 ---------
 
-The model takes its data from one command bench, ``model`` (``benches/model.py``), which runs at every corner in CI. At each corner it simulates 200 biquad B samples with the kit's mismatch sections, biquad B extracted, ten biquads to a deck with a fixed seed a deck, two biquads to each bias instance so that they share its draw. K, Q and pole frequency are fitted to each sample's response in both ranges, and its DC output offset is read at its operating point. A start-up transient of one bias group a corner checks that this operating point is the state that the filter starts into. Nominal biquads give IM3 magnitude and phase on a grid of three values of Q and three tone pairs, and the ``.noise`` of biquad B gives its input-referred noise. The same bench simulates the whole transistor filter for the model's cutoff error.
+The model takes its data from one command bench, ``model`` (``benches/model.py``), which runs at every corner in CI. At each corner it simulates 200 biquad B samples with the kit's mismatch sections, biquad B extracted, ten biquads to a deck with a fixed seed a deck, two biquads to each bias instance so that they share its draw. K, Q and pole frequency are fitted to each sample's response in both ranges, and its DC output offset is read at its operating point, which ngspice finds by a 40 us transient from zero. A start-up from a supply ramp of the first bias group a corner must reproduce the offsets of its two samples within 100 uV, and every sample must show a DC gain between 0.9 and 1.05, so a bias left in its zero-current state fails the bench. Nominal biquads give IM3 magnitude and phase on a grid of three values of Q and three tone pairs, and the ``.noise`` of biquad B gives its input-referred noise. The same bench simulates the whole transistor filter for the model's cutoff error.
 
 The model fits a normal distribution to the sample vectors (log pole frequency, Q and K of both ranges, and offset), split into the share of the bias (the covariance between the two biquads of a bias instance) and the local share. A bootstrapped filter draws one bias deviation and two local ones, so its two stages share one bias sample. Biquad A is made from its sample by the lossy scaling of the two capacitances at the node loss of 2.5 % at which the capacitors were sized. IM3 is interpolated bilinearly on the grid for each stage, and the two stages' products are summed as phasors, each weighted by the response of the stages around it at the tone and product frequencies. The yield counts the per-part limits of the specification (high-range -3 dB frequency, cutoff ratio, IM3 of the high range). Its figure is the lower end of a 95 % interval from 200 refits on bias groups resampled with replacement, the point estimate printed beside it. Cp and Cpk are those of the high-range cutoff.
 
@@ -232,7 +232,105 @@ The bin noise is the filter's output noise density over one bin of the record (5
 6.3 Results
 -----------
 
-@@MODEL@@
+The model's figures at the five corners are given in the table below. They come from the ``model`` bench of the ``signoff run signoff/lavbiq.toml`` inside a ``.ci/run`` of revision eb0e1a9 on a fresh clone. That run passed every row of the model and was stopped before its planted faults, because two rows of the pending list had become stale. The cutoff, ratio and IM3 figures are model figures, each built from 200 extracted biquad B samples. The transistor filter's cutoff and ratio are extracted figures from the same bench. The CPU time was measured with five corners and other benches sharing eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_cold
+     - fast
+     - fast_hot
+   * - Model -3 dB frequency, high range (kHz)
+     - 191.62
+     - 155.01
+     - 161.10
+     - 240.38
+     - 156.51
+   * - Transistor filter -3 dB frequency, same bench (kHz)
+     - 192.33
+     - 155.02
+     - 161.28
+     - 241.86
+     - 156.55
+   * - Model cutoff error (%), limit 3
+     - 0.366
+     - 0.003
+     - 0.115
+     - 0.614
+     - 0.022
+   * - Cutoff mean and sigma over the bootstrapped filters (kHz)
+     - 191.63, 0.49
+     - 155.02, 0.38
+     - 161.09, 0.54
+     - 240.38, 0.71
+     - 156.51, 0.38
+   * - Cutoff ratio, model and transistor filter
+     - 0.4998, 0.5005
+     - 0.4996, 0.5000
+     - 0.4912, 0.4969
+     - 0.4995, 0.5010
+     - 0.5003, 0.5003
+   * - Cutoff ratio sigma over the bootstrapped filters
+     - 0.00029
+     - 0.00018
+     - 0.00187
+     - 0.00058
+     - 0.00012
+   * - IM3 median, high range (dBc)
+     - -58.9
+     - -58.8
+     - -48.9
+     - -56.9
+     - -59.3
+   * - Output offset sigma (mV)
+     - 2.81
+     - 2.81
+     - 2.81
+     - 2.81
+     - 2.85
+   * - Output noise, 1 to 200 kHz, nominal (uV rms)
+     - 157.1
+     - 181.4
+     - 139.7
+     - 123.8
+     - 181.6
+   * - Yield, lower end of 95 % interval and point (%)
+     - 100.00, 100.00
+     - 100.00, 100.00
+     - 99.72, 99.94
+     - 100.00, 100.00
+     - 100.00, 100.00
+   * - Yield loss, overkill, defect level (%)
+     - 0.000, 0.000, 0.000
+     - 0.000, 0.000, 0.000
+     - 0.000, 0.000, 0.065
+     - 1.245, 1.245, 0.000
+     - 0.000, 0.000, 0.000
+   * - Cp, Cpk of the high-range cutoff
+     - 33.7, 28.09
+     - 44.2, 4.43
+     - 30.8, 6.82
+     - 23.4, 4.50
+     - 44.4, 5.79
+   * - Start-up offset against the operating point (uV)
+     - 0.058
+     - 0.471
+     - 1.413
+     - 0.031
+     - 0.053
+   * - Bench CPU time (min)
+     - 57.4
+     - 46.5
+     - 73.7
+     - 73.4
+     - 42.7
+
+The yield counts the per-part limits of the specification (high-range cutoff, cutoff ratio, IM3). Offset and noise are reported beside it and are not counted. At ``slow``, the corner of the binding yield row, every bootstrapped filter passes, because the cutoff is 13 sigma above 150 kHz and IM3 is 18 dB under its limit. At ``slow_cold`` the model's ratio is 0.491, below the transistor filter's 0.497, because the banks' loss there is not the Gm-proportional loss that the scaling assumes (design notes, section 4, item 7), so 13 of 20,000 parts escape the test and the yield there is pessimistic. At ``fast`` the short test's cutoff reading, a Butterworth formula applied to one tone at 200 kHz, reads 249 good parts above the 248.5 kHz test limit (overkill 1.2 %).
+
+``make yield`` was run once, on revision 5e2fa86, at ``slow`` with 1000 samples, before the Monte Carlo decks took their operating points by transient. Its figures (model) were: cutoff 155.01 kHz against 155.02 kHz for the transistor filter (error 0.006 %), cutoff sigma 0.37 kHz, ratio 0.4996, yield 100 % (lower end and point), yield loss, overkill and defect level 0, Cp 45.4, Cpk 4.54, IM3 median -59.0 dBc, offset sigma 2.77 mV, 2 of 40,000 stages outside the IM3 grid, 85 CPU minutes. Nothing failed. It has not been repeated on the current bench.
 
 7. Layout
 =========

@@ -114,7 +114,7 @@ Each item below was met while the model and its bench were built. Figures are fr
 
 5. **Model bench over its CPU budget.** Each extracted biquad B instance carries its own mismatch model cards, so a deck of ten parses in about 9 s, and its three operating points take about 10 s each. 200 samples, the grid, noise, the start-up check and the whole filter take 20.1 CPU minutes at ``slow`` against the budget of 10 (design review R9), about 10 minutes of wall time on two workers.
 
-6. **IM3 grid dead at fast.** The grid deck first fed all nine of its biquads from one bias. At ``fast`` its operating point failed through gmin and source stepping, ngspice fell back to a transient operating point, and the bias stayed off, so every grid biquad had a gain of 2e-4 and the bench stopped on a fit that never fell 20 dB. Every grid point now has its own bias, as the Monte Carlo decks have, and the bench refuses any deck whose operating point came from the transient fallback. The grid at ``fast`` then converged through gmin stepping (run by hand on the bench's own header and netlist).
+6. **IM3 grid dead at fast.** The grid deck first fed all nine of its biquads from one bias. At ``fast`` its operating point failed through gmin and source stepping, ngspice fell back to a transient operating point, and the bias stayed off, so every grid biquad had a gain of 2e-4 and the bench stopped on a fit that never fell 20 dB. Every grid point now has its own bias, as the Monte Carlo decks have, and the bench fails any deck whose biquads show a DC gain outside 0.9 to 1.05, the mark of a dead bias. A first guard that refused every transient operating point also refused the Monte Carlo decks once they took theirs by transient on purpose (item 8), and was dropped. The grid at ``fast`` then converged through gmin stepping (run by hand on the bench's own header and netlist).
 
 7. **Low-range cutoff of the model 1.1 % low at slow_cold.** The model's nominal ratio there is 0.4912 against 0.4967 for the transistor filter, while the high range agrees to 0.11 % (the faults run of ``signoff run --only faults`` on revision ef81675). The bank switches are near their threshold at ``slow_cold`` (section 1, item 6), so the banks add a loss angle, a loss that grows with the node capacitance, while the lossy scaling assumes a loss that follows Gm. Scaling the low range by the change of 1/Q that the banks make in biquad B gave 0.4936, closer but not better at ``slow``, so it was not kept. The bench prints the transistor filter's ratio beside the model's (``ratio_transistor``, ``ratio_model``).
 

@@ -71,7 +71,7 @@ The rows held at one corner or over mismatch are given in the next table, from t
 
 Biquad B alone is judged by `signoff run signoff/biquad.toml`: zero DRC errors, an LVS match, and the Q fitted to its own response between biquad A and the loads, 1.298 to 1.313 over the five corners against a window of 1.280 to 1.333. The drawn block measures 600 by 509 um (305,440 um2), and is shown in `doc/biquad_b_layout.png`.
 
-The headroom rows, the start-up leg, the operating-point checks, the Butterworth rows and the mismatch rows are the project's own. The model rows (-3 dB agreement and bootstrapped yield) have not yet passed a CI run (section 4). The typical response and the two-tone spectra, from `make plots`, are in `doc/response.png`, `doc/twotone.png` and `doc/twotone_lo.png`.
+The headroom rows, the start-up leg, the operating-point checks, the Butterworth rows and the mismatch rows are the project's own. The model rows (model against extracted, from the `model` bench of a `.ci/run` of revision eb0e1a9) are: -3 dB agreement 0.37 % (tt), 0.003 % (slow), 0.11 % (slow_cold), 0.61 % (fast), 0.02 % (fast_hot) against 3 %, and bootstrapped yield at `slow` 100 % (lower end of its 95 % interval) against 99 %. The typical response and the two-tone spectra, from `make plots`, are in `doc/response.png`, `doc/twotone.png` and `doc/twotone_lo.png`.
 
 ## 3. Use
 
@@ -97,7 +97,7 @@ The project needs these tools on the machine:
 
 ## 4. Status
 
-The whole filter runs at every corner with biquad B extracted, and every row outside the model is met in the CI run recorded above. The yield model, its bench (`model`), the planted fault on the model and a draft of the datasheet are built. The model bench met both model rows at tt, `slow` and `slow_cold` in a `signoff run --only faults` on revision ef81675 (largest cutoff error 0.37 %, yield at `slow` 100 %, lower bound), and its fault (`tests/faults/bias_mirror_ratio.patch`) gave a yield of 0 % there. At `fast` its Monte Carlo decks left some bias groups dead, and the decks now take their operating points from a transient, which has not yet run through CI. `signoff/pending` lists the two model rows and the datasheet for that reason. The planted start-up fault and the planted layout fault are caught by the `startup` row and by LVS.
+Every row of the specification is met at every corner with biquad B extracted, the model's two rows included, and `signoff/pending` is empty. The model's figures at the five corners are in the datasheet (section 6.3), from the `model` bench of a `.ci/run` of revision eb0e1a9: cutoff error 0.003 to 0.61 % (model against extracted), yield at `slow` 100 % at the lower end of its interval. The model bench takes 43 to 74 CPU minutes a corner against its budget of 10 (design review R9). The planted faults are caught: the start-up fault (`tests/faults/startup_kick_gate.patch`) by the `startup` row, the layout fault (`tests/faults/layout_mirror_half.patch`) by LVS, and the model's fault (`tests/faults/bias_mirror_ratio.patch`) by `model_yield`.
 
 The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
 
