@@ -6,7 +6,9 @@
 Signoff runs it once a corner as ``python3 benches/model.py`` with
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_SEED set. It runs
 the plain decks benches/model_*.sp in a pool of single-thread ngspice
-workers, one folder a deck, writes the sample files that the model reads,
+workers, one folder a deck, the nominal operating points first, because
+they become the nodesets of the Monte Carlo decks. It writes the sample
+files that the model reads,
 runs ``python3 -m lavbiq.model`` on them and prints its figures with the
 bench's own CPU time. It exits non-zero when any simulation or fit fails.
 
@@ -72,9 +74,12 @@ def mismatch_header(text, seed):
     return "\n".join(lines) + "\n"
 
 
-def prepare(folder, deck, header, netlist):
+def prepare(folder, deck, header, netlist, nodesets=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
+    (folder / "model_group.spice").write_text((ROOT / "benches/model_group.spice").read_text())
+    if nodesets is not None:
+        (folder / "nodeset.spice").write_text(nodesets)
     (folder / "netlist.spice").write_text(
         f".include {netlist}\n"
         f".include {ROOT / 'cells/lavbiq_biquad_a.spice'}\n"
@@ -104,6 +109,40 @@ def printed(log, folder):
 
 
 # ----------------------------------------------------------------------
+# Nodesets
+# ----------------------------------------------------------------------
+
+def operating_point(path):
+    """Node voltages of an ASCII raw file of one operating point, by name."""
+    try:
+        text = Path(path).read_text()
+        listed = text.split("\nVariables:")[1].split("\nValues:")[0].strip().splitlines()
+        names = [line.split()[1] for line in listed]
+        values = [float(value) for value in text.split("\nValues:")[1].split()[1:]]
+    except (IndexError, ValueError) as error:
+        raise MeasurementError(f"{path}: not an operating point raw file ({error})") from error
+    if not names or len(values) != len(names):
+        raise MeasurementError(f"{path}: {len(names)} variables but {len(values)} values")
+    return dict(zip(names, values))
+
+
+def nodesets(point, groups=GROUPS_PER_DECK):
+    """Nodeset lines that repeat group x0's node voltages on groups x0 to x(groups-1).
+
+    Internal nodes of compact models (names with '#') and branch currents
+    are left out, because a nodeset cannot name them.
+    """
+    lines = []
+    for name, value in point.items():
+        if name.startswith("v(x0.") and "#" not in name:
+            node = name[len("v(x0."):-1]
+            lines += [f".nodeset v(x{group}.{node})={value:.6g}" for group in range(groups)]
+    if not lines:
+        raise MeasurementError("the nominal operating point has no node of group x0")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
 # Monte Carlo decks
 # ----------------------------------------------------------------------
 
@@ -124,21 +163,21 @@ def alive(name, *gains):
             raise BenchError(f"{name}: DC gain {gain:.4g}, so its bias did not start at the operating point")
 
 
-def monte_carlo_rows(folder, log, deck_index):
-    values = printed(log, folder)
+def monte_carlo_rows(folder_high, log_high, folder_low, deck_index):
+    values = printed(log_high, folder_high)
     count = GROUPS_PER_DECK * len(MEMBERS)
-    frequency_hi, high = responses(folder / "ac_hi.txt", count)
-    frequency_lo, low = responses(folder / "ac_lo.txt", count)
+    frequency_hi, high = responses(folder_high / "ac_hi.txt", count)
+    frequency_lo, low = responses(folder_low / "ac_lo.txt", count)
     rows = []
     for group in range(GROUPS_PER_DECK):
         for member_index, member in enumerate(MEMBERS):
             index = group * len(MEMBERS) + member_index
             name = f"vos_{group}{member}"
             if name not in values:
-                raise BenchError(f"{folder.name}: the deck printed no {name}")
+                raise BenchError(f"{folder_high.name}: the deck printed no {name}")
             k_hi, f0_hi, q_hi = section(frequency_hi, 1, high[index])
             k_lo, f0_lo, q_lo = section(frequency_lo, 1, low[index])
-            alive(f"{folder.name}, group {group}{member}", k_hi, k_lo)
+            alive(f"{folder_high.name} and {folder_low.name}, group {group}{member}", k_hi, k_lo)
             rows.append((deck_index * GROUPS_PER_DECK + group, member_index,
                          k_hi, f0_hi, q_hi, k_lo, f0_lo, q_lo, values[name]))
     return rows
@@ -232,21 +271,31 @@ def main():
     seeds = [1000 * base_seed + index + 1 for index in range(decks)]
 
     try:
-        jobs = {}
-        for index, seed in enumerate(seeds):
-            jobs[("mc", index)] = prepare(folder / f"mc{index:03d}", "model_mc.sp", mismatch_header(header, seed), netlist)
+        jobs = {("seed", 0): prepare(folder / "seed", "model_seed.sp", header, netlist)}
         jobs[("startup", 0)] = prepare(folder / "startup", "model_startup.sp", mismatch_header(header, seeds[0]), netlist)
         for name in ("twotone", "noise", "filter"):
             jobs[(name, 0)] = prepare(folder / name, f"model_{name}.sp", header, netlist)
-
-        # longest first, so the pool ends together
-        order = sorted(jobs, key=lambda key: key[0] != "twotone")
+        logs = {}
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            logs = dict(zip(order, pool.map(lambda key: simulate(jobs[key]), order)))
+            # the seed first, the grid (longest) beside it
+            running = {key: pool.submit(simulate, jobs[key]) for key in (("seed", 0), ("twotone", 0))}
+            logs[("seed", 0)] = running.pop(("seed", 0)).result()
+            seed_sets = {span: nodesets(operating_point(jobs[("seed", 0)] / f"seed_{span}.raw"))
+                         for span in ("high", "low")}
+            for index, seed in enumerate(seeds):
+                drawn = mismatch_header(header, seed)
+                for span in ("high", "low"):
+                    jobs[(f"mc_{span}", index)] = prepare(folder / f"mc{index:03d}_{span}", f"model_mc_{span}.sp",
+                                                         drawn, netlist, seed_sets[span])
+            for key in jobs:
+                if key not in logs and key not in running:
+                    running[key] = pool.submit(simulate, jobs[key])
+            for key, future in running.items():
+                logs[key] = future.result()
 
         rows = []
         for index in range(decks):
-            rows += monte_carlo_rows(jobs[("mc", index)], logs[("mc", index)], index)
+            rows += monte_carlo_rows(jobs[("mc_high", index)], logs[("mc_high", index)], jobs[("mc_low", index)], index)
         startup = printed(logs[("startup", 0)], jobs[("startup", 0)])
         if not {"started_0a", "started_0b"} <= startup.keys():
             raise BenchError("startup: the deck printed no settled offset")
@@ -263,6 +312,8 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    # Monte Carlo decks whose Newton from the nodesets failed
+    fallbacks = sum("transient op finished" in log.lower() for key, log in logs.items() if key[0].startswith("mc_"))
     seed_note = f"seeds {seeds[0]} to {seeds[-1]}"
     write_csv(folder / "biquad_samples.csv", f"biquad B Monte Carlo samples, corner {corner}, {seed_note}",
               "group,member,k_hi,f0_hi_hz,q_hi,k_lo,f0_lo_hz,q_lo,offset_v", rows)
@@ -284,6 +335,7 @@ def main():
     print(f"startup_offset_error_uv = {startup_error * 1e6:.3f}")
     print(f"f3db_transistor_khz = {transistor_khz:.4f}")
     print(f"ratio_transistor = {transistor_lo / transistor_hi:.5f}")
+    print(f"transient_op_decks = {fallbacks}")
     print(f"cpu_min = {cpu / 60:.3f}")
     return 0
 

@@ -5,30 +5,13 @@ Lavbiq biquad B offsets after a start-up from a supply ramp
 
 .include header.spice
 .include netlist.spice
+.include model_group.spice
 
 * Drawn with the first Monte Carlo deck's seed and built as its first group,
 * so its two biquads are that deck's first two samples.
 vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 vlo lo  0 dc 0
-
-.subckt lavbiq_group vdd vss lo
-xbias vdd vss nbias pbias pcas ncas vcm lavbiq_bias
-
-ecma  cma 0 vcm 0 1
-vpa   spa cma dc 0
-vna   sna cma dc 0
-xa    vdd vss spa sna outpa outna lo nbias pbias pcas ncas vcm lavbiq_biquad_b
-clpa  outpa vss 2p
-clna  outna vss 2p
-
-ecmb  cmb 0 vcm 0 1
-vpb   spb cmb dc 0
-vnb   snb cmb dc 0
-xb    vdd vss spb snb outpb outnb lo nbias pbias pcas ncas vcm lavbiq_biquad_b
-clpb  outpb vss 2p
-clnb  outnb vss 2p
-.ends lavbiq_group
 
 x0 vdd vss lo lavbiq_group
 

@@ -190,7 +190,7 @@ The model's distribution of the high-range cutoff at ``slow`` is shown below aga
 6.1 Model
 ---------
 
-The model takes its data from one command bench, ``model`` (``benches/model.py``), which runs at every corner in CI. At each corner it simulates 200 biquad B samples with the kit's mismatch sections, biquad B extracted, ten biquads to a deck with a fixed seed a deck, two biquads to each bias instance so that they share its draw. K, Q and pole frequency are fitted to each sample's response in both ranges, and its DC output offset is read at its operating point, which ngspice finds by a 40 us transient from zero. A start-up from a supply ramp of the first bias group a corner must reproduce the offsets of its two samples within 100 uV, and every sample must show a DC gain between 0.9 and 1.05, so a bias left in its zero-current state fails the bench. Nominal biquads give IM3 magnitude and phase on a grid of three values of Q and three tone pairs, and the ``.noise`` of biquad B gives its input-referred noise. The same bench simulates the whole transistor filter for the model's cutoff error.
+The model takes its data from one command bench, ``model`` (``benches/model.py``), which runs at every corner in CI. At each corner it simulates 200 biquad B samples with the kit's mismatch sections, biquad B extracted, ten biquads to a deck with a fixed seed a deck, two biquads to each bias instance so that they share its draw. K, Q and pole frequency are fitted to each sample's response in both ranges, and its DC output offset is read at its operating point. ngspice finds that point by Newton from nodesets, the operating point of one nominal bias group at the corner, which a 40 us transient from zero gives, and falls back to that transient where Newton fails. A start-up from a supply ramp of the first bias group a corner must reproduce the offsets of its two samples within 100 uV, and every sample must show a DC gain between 0.9 and 1.05, so a bias left in its zero-current state fails the bench. Nominal biquads give IM3 magnitude and phase on a grid of three values of Q and three tone pairs, and the ``.noise`` of biquad B gives its input-referred noise. The same bench simulates the whole transistor filter for the model's cutoff error.
 
 The model fits a normal distribution to the sample vectors (log pole frequency, Q and K of both ranges, and offset), split into the share of the bias (the covariance between the two biquads of a bias instance) and the local share. A bootstrapped filter draws one bias deviation and two local ones, so its two stages share one bias sample. Biquad A is made from its sample by the lossy scaling of the two capacitances at the node loss of 2.5 % at which the capacitors were sized. IM3 is interpolated bilinearly on the grid for each stage, and the two stages' products are summed as phasors, each weighted by the response of the stages around it at the tone and product frequencies. The yield counts the per-part limits of the specification (high-range -3 dB frequency, cutoff ratio, IM3 of the high range). Its figure is the lower end of a 95 % interval from 200 refits on bias groups resampled with replacement, the point estimate printed beside it. Cp and Cpk are those of the high-range cutoff.
 

@@ -63,14 +63,14 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The model saw no offset, and its reading of the offset limit was not stated.
      - Medium
      - Each Monte Carlo sample stores its DC output offset, and the model reports the offset sigma against the 8 mV limit.
-     - The model bench's ``offset_sigma_mv`` against ``offset`` (30 samples at tt, ``slow`` and ``fast``). Offsets are read at each sample's operating point, a 40 us transient from zero, and a start-up from a supply ramp of one bias group a corner must reproduce them within 100 uV (``startup_offset_error_uv``). The yield counts the per-part limits (cutoff, ratio, IM3), as the datasheet says.
+     - The model bench's ``offset_sigma_mv`` against ``offset`` (30 samples at tt, ``slow`` and ``fast``). Offsets are read at each sample's operating point, found by Newton from the nominal operating point of the corner or else by a 40 us transient, and a start-up from a supply ramp of one bias group a corner must reproduce them within 100 uV (``startup_offset_error_uv``). The yield counts the per-part limits (cutoff, ratio, IM3), as the datasheet says.
      - Met. Model offset sigma 2.81 to 2.85 mV over the five corners (model, run of eb0e1a9), against 2.93 to 2.96 mV from ``offset`` (extracted, CI run of 2a3e164). The start-up check agreed within 1.4 uV.
    * - R9
      - The model bench did not fit its CPU budget.
      - Medium
      - Many biquad instances in one deck, 10 CPU minutes a corner, the model's fault aimed at the yield row.
      - CI time in the README, and the model bench's own time as a figure (``cpu_min``). The model's fault ``fault_model`` is aimed at ``model_yield`` (``slow`` only).
-     - Not met. The bench took 43 to 74 CPU minutes a corner in the run of eb0e1a9, with five corners and other benches sharing eight cores, against the budget of 10. Each extracted biquad carries its own mismatch model cards, and every operating point is a 40 us transient since gmin stepping left bias groups dead at ``fast`` (design notes, section 4, items 5 and 8). The whole-filter spec stage of that run took 49 min of wall time.
+     - Not met after three attempts (design notes, section 4, items 4, 5 and 9). The bench took 54 to 91 CPU minutes a corner in the CI run of 4d89edd, with five corners and other benches sharing eight cores, and close to its time-out of 60 minutes. Nodesets from one nominal group now let Newton find each operating point, and the bench took 25.8 CPU minutes at tt (``signoff sim`` of the model bench, this revision). Reading each extracted biquad's own mismatch model cards takes about 10 CPU minutes a corner before any analysis, so the budget of 10 is out of reach with 200 extracted samples. The row stands in the pending list.
    * - R10
      - About 100 samples cannot support a 99 % yield or a 0.5 % defect level.
      - Medium

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_model_bench.py  Header, fits and IM3 coefficients of the model bench
+# test_model_bench.py  Header, fits, IM3 and nodesets of the model bench
 # ----------------------------------------------------------------------
 
 import sys
@@ -100,10 +100,46 @@ def test_garbled_response_file_fails(tmp_path):
 
 def test_missing_sample_deck_output_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        model.monte_carlo_rows(tmp_path, "vos_0a = 1e-3\n", 0)
+        model.monte_carlo_rows(tmp_path, "vos_0a = 1e-3\n", tmp_path, 0)
 
 
 @pytest.mark.parametrize("gain", [0.012, 1.2])
 def test_a_dead_or_impossible_gain_fails(gain):
     with pytest.raises(model.BenchError):
         model.alive("sample", 0.976, gain)
+
+
+# ----------------------------------------------------------------------
+# Nodesets
+# ----------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_operating_point_reads_names_and_values():
+    point = model.operating_point(CASES / "seed_op.raw")
+    assert point["v(x0.nbias)"] == 0.3125
+    assert point["v(x0.xa.n1p)"] == 0.4875
+    assert point["i(vdd)"] == -2.2e-04
+    assert len(point) == 6
+
+
+def test_nodesets_repeat_group_x0_on_every_group():
+    lines = model.nodesets(model.operating_point(CASES / "seed_op.raw"), groups=3).splitlines()
+    assert ".nodeset v(x2.nbias)=0.3125" in lines
+    assert ".nodeset v(x1.xa.n1p)=0.4875" in lines
+    assert ".nodeset v(x0.xa.n1p)=0.4875" in lines
+    # model-internal nodes, currents and nodes outside the groups are left out
+    assert len(lines) == 2 * 3
+    assert not any("#" in line or "i(" in line or "vdd" in line for line in lines)
+
+
+@pytest.mark.parametrize("name", ["seed_op_short.raw", "empty.txt", "garbled_section.txt", "no_such.raw"])
+def test_a_short_garbled_or_missing_operating_point_fails(name):
+    with pytest.raises((MeasurementError, OSError)):
+        model.operating_point(CASES / name)
+
+
+def test_an_operating_point_without_group_x0_fails():
+    with pytest.raises(MeasurementError):
+        model.nodesets({"v(vdd)": 1.2})

@@ -97,7 +97,7 @@ The project needs these tools on the machine:
 
 ## 4. Status
 
-Every row of the specification is met at every corner with biquad B extracted, the model's two rows included, and `signoff/pending` is empty. The model's figures at the five corners are in the datasheet (section 6.3), from the `model` bench of a `.ci/run` of revision eb0e1a9: cutoff error 0.003 to 0.61 % (model against extracted), yield at `slow` 100 % at the lower end of its interval. The model bench takes 43 to 74 CPU minutes a corner against its budget of 10 (design review R9). The planted faults are caught: the start-up fault (`tests/faults/startup_kick_gate.patch`) by the `startup` row, the layout fault (`tests/faults/layout_mirror_half.patch`) by LVS, and the model's fault (`tests/faults/bias_mirror_ratio.patch`) by `model_yield`.
+Every row of the specification is met at every corner with biquad B extracted, the model's two rows included, and `signoff/pending` holds one row, the model bench's CPU budget. The model's figures at the five corners are in the datasheet (section 6.3), from the `model` bench of a `.ci/run` of revision eb0e1a9: cutoff error 0.003 to 0.61 % (model against extracted), yield at `slow` 100 % at the lower end of its interval. The model bench takes 25.8 CPU minutes at tt (`signoff sim` of the model bench on this revision) against its budget of 10 a corner, which three attempts have not reached (design review R9). The planted faults are caught: the start-up fault (`tests/faults/startup_kick_gate.patch`) by the `startup` row, the layout fault (`tests/faults/layout_mirror_half.patch`) by LVS, and the model's fault (`tests/faults/bias_mirror_ratio.patch`) by `model_yield`.
 
 The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
 
