@@ -117,7 +117,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_operating_point_reads_names_and_values():
-    point = model.operating_point(CASES / "seed_op.raw")
+    point = model.operating_point(CASES / "seed_op_raw.txt")
     assert point["v(x0.nbias)"] == 0.3125
     assert point["v(x0.xa.n1p)"] == 0.4875
     assert point["i(vdd)"] == -2.2e-04
@@ -125,7 +125,7 @@ def test_operating_point_reads_names_and_values():
 
 
 def test_nodesets_repeat_group_x0_on_every_group():
-    lines = model.nodesets(model.operating_point(CASES / "seed_op.raw"), groups=3).splitlines()
+    lines = model.nodesets(model.operating_point(CASES / "seed_op_raw.txt"), groups=3).splitlines()
     assert ".nodeset v(x2.nbias)=0.3125" in lines
     assert ".nodeset v(x1.xa.n1p)=0.4875" in lines
     assert ".nodeset v(x0.xa.n1p)=0.4875" in lines
@@ -134,7 +134,7 @@ def test_nodesets_repeat_group_x0_on_every_group():
     assert not any("#" in line or "i(" in line or "vdd" in line for line in lines)
 
 
-@pytest.mark.parametrize("name", ["seed_op_short.raw", "empty.txt", "garbled_section.txt", "no_such.raw"])
+@pytest.mark.parametrize("name", ["seed_op_short_raw.txt", "empty.txt", "garbled_section.txt", "no_such_raw.txt"])
 def test_a_short_garbled_or_missing_operating_point_fails(name):
     with pytest.raises((MeasurementError, OSError)):
         model.operating_point(CASES / name)
