@@ -232,7 +232,7 @@ The bin noise is the filter's output noise density over one bin of the record (5
 6.3 Results
 -----------
 
-The model's figures at the five corners are given in the table below. They come from the ``model`` bench of the ``signoff run signoff/lavbiq.toml`` inside a ``.ci/run`` of revision eb0e1a9 on a fresh clone. That run passed every row of the model and was stopped before its planted faults, because two rows of the pending list had become stale. The cutoff, ratio and IM3 figures are model figures, each built from 200 extracted biquad B samples. The transistor filter's cutoff and ratio are extracted figures from the same bench. The CPU time was measured with five corners and other benches sharing eight cores.
+The model's figures at the five corners are given in the table below. They come from the ``model`` bench of the ``signoff run signoff/lavbiq.toml`` inside the ``.ci/run`` of revision d95c6f6 on a fresh clone, which passed. The earlier run of revision eb0e1a9, whose decks took every operating point by transient, gave the same figures to the digits of the table, except the start-up check and the CPU time. The cutoff, ratio and IM3 figures are model figures, each built from 200 extracted biquad B samples. The transistor filter's cutoff and ratio are extracted figures from the same bench. The CPU time was measured with five corners and other benches sharing eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -316,21 +316,27 @@ The model's figures at the five corners are given in the table below. They come 
      - 23.4, 4.50
      - 44.4, 5.79
    * - Start-up offset against the operating point (uV)
-     - 0.058
-     - 0.471
-     - 1.413
-     - 0.031
-     - 0.053
+     - 0.006
+     - 0.004
+     - 0.000
+     - 0.006
+     - 0.004
+   * - Monte Carlo decks that fell back to the transient operating point, of 40
+     - 0
+     - 0
+     - 0
+     - 0
+     - 30
    * - Bench CPU time (min)
-     - 57.4
-     - 46.5
-     - 73.7
-     - 73.4
-     - 42.7
+     - 33.9
+     - 33.9
+     - 34.4
+     - 34.8
+     - 42.4
 
 The yield counts the per-part limits of the specification (high-range cutoff, cutoff ratio, IM3). Offset and noise are reported beside it and are not counted. At ``slow``, the corner of the binding yield row, every bootstrapped filter passes, because the cutoff is 13 sigma above 150 kHz and IM3 is 18 dB under its limit. At ``slow_cold`` the model's ratio is 0.491, below the transistor filter's 0.497, because the banks' loss there is not the Gm-proportional loss that the scaling assumes (design notes, section 4, item 7), so 13 of 20,000 parts escape the test and the yield there is pessimistic. At ``fast`` the short test's cutoff reading, a Butterworth formula applied to one tone at 200 kHz, reads 249 good parts above the 248.5 kHz test limit (overkill 1.2 %).
 
-``make yield`` was run once, on revision 5e2fa86, at ``slow`` with 1000 samples, before the Monte Carlo decks took their operating points by transient. Its figures (model) were: cutoff 155.01 kHz against 155.02 kHz for the transistor filter (error 0.006 %), cutoff sigma 0.37 kHz, ratio 0.4996, yield 100 % (lower end and point), yield loss, overkill and defect level 0, Cp 45.4, Cpk 4.54, IM3 median -59.0 dBc, offset sigma 2.77 mV, 2 of 40,000 stages outside the IM3 grid, 85 CPU minutes. Nothing failed. It has not been repeated on the current bench.
+``make yield`` was run on revision d95c6f6 (the bench of the CI run above), at ``slow`` with 1000 samples and six workers, on a machine with nothing else running. Its figures (model) were: cutoff 155.01 kHz against 155.02 kHz for the transistor filter (error 0.006 %), cutoff sigma 0.37 kHz, ratio 0.4996, yield 100 % (lower end and point), yield loss, overkill and defect level 0, Cp 45.4, Cpk 4.54, IM3 median -58.8 dBc, offset sigma 2.77 mV, 2 of 40,000 stages outside the IM3 grid, no deck fell back to the transient operating point, 141 CPU minutes and 27 minutes of wall time. Nothing failed. An earlier run on revision 5e2fa86, whose decks found their operating points by gmin stepping, gave the same figures within 0.2 dB of IM3.
 
 7. Layout
 =========

@@ -40,7 +40,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - High
      - Scale with the lossy biquad equations. ``lavbiq.biquad`` carries them and is tested on a round trip with 5 % loss.
      - ``tests/test_model.py`` (a biquad with a known 5 % loss scaled to A matches the analytic A within 0.1 %, and the lossless mapping misses it), and the locked ``model_f3db_error`` row at every corner.
-     - Met. The model's cutoff is within 0.003 to 0.61 % of the transistor filter's over the five corners (model against extracted, ``model`` bench in a ``.ci/run`` of revision eb0e1a9, datasheet section 6.3).
+     - Met. The model's cutoff is within 0.003 to 0.61 % of the transistor filter's over the five corners (model against extracted, ``model`` bench in the ``.ci/run`` of revision d95c6f6, datasheet section 6.3).
    * - R5
      - The passband gain budget counted only the sensing resistors. With 2 % output conductance a cell the tones lose 1.64 dB.
      - High
@@ -64,19 +64,19 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - Medium
      - Each Monte Carlo sample stores its DC output offset, and the model reports the offset sigma against the 8 mV limit.
      - The model bench's ``offset_sigma_mv`` against ``offset`` (30 samples at tt, ``slow`` and ``fast``). Offsets are read at each sample's operating point, found by Newton from the nominal operating point of the corner or else by a 40 us transient, and a start-up from a supply ramp of one bias group a corner must reproduce them within 100 uV (``startup_offset_error_uv``). The yield counts the per-part limits (cutoff, ratio, IM3), as the datasheet says.
-     - Met. Model offset sigma 2.81 to 2.85 mV over the five corners (model, run of eb0e1a9), against 2.93 to 2.96 mV from ``offset`` (extracted, CI run of 2a3e164). The start-up check agreed within 1.4 uV.
+     - Met. Model offset sigma 2.81 to 2.85 mV over the five corners (model, CI run of d95c6f6), against 2.93 to 2.96 mV from ``offset`` (extracted, CI run of 2a3e164). The start-up check agreed within 0.006 uV.
    * - R9
      - The model bench did not fit its CPU budget.
      - Medium
      - Many biquad instances in one deck, 10 CPU minutes a corner, the model's fault aimed at the yield row.
      - CI time in the README, and the model bench's own time as a figure (``cpu_min``). The model's fault ``fault_model`` is aimed at ``model_yield`` (``slow`` only).
-     - Not met after three attempts (design notes, section 4, items 4, 5 and 9). The bench took 54 to 91 CPU minutes a corner in the CI run of 4d89edd, with five corners and other benches sharing eight cores, and close to its time-out of 60 minutes. Nodesets from one nominal group now let Newton find each operating point, and the bench took 25.8 CPU minutes at tt (``signoff sim`` of the model bench, this revision). Reading each extracted biquad's own mismatch model cards takes about 10 CPU minutes a corner before any analysis, so the budget of 10 is out of reach with 200 extracted samples. The row stands in the pending list.
+     - Not met after three attempts (design notes, section 4, items 4, 5 and 9). The bench took 54 to 91 CPU minutes a corner in the CI run of 4d89edd, with five corners and other benches sharing eight cores, and close to its time-out of 60 minutes. Nodesets from one nominal group now let Newton find each operating point, and the bench took 33.9 to 42.4 CPU minutes a corner in the CI run of d95c6f6 (49 min of wall time for the whole of CI), and 25.8 at tt run alone (``signoff sim``). Reading each extracted biquad's own mismatch model cards takes about 10 CPU minutes a corner before any analysis, so the budget of 10 is out of reach with 200 extracted samples. The row stands in the pending list.
    * - R10
      - About 100 samples cannot support a 99 % yield or a 0.5 % defect level.
      - Medium
      - At least 200 samples a corner, the yield printed as the lower end of its 95 % interval, a recorded 1000-sample run.
      - ``tests/test_model.py`` (a known yield of 96.63 % is recovered inside its interval), 200 samples a corner in CI, and ``make yield`` (1000 samples at ``slow``).
-     - Met. 200 samples a corner in CI. Yield at ``slow`` 100 % at the lower end of its interval (run of eb0e1a9). ``make yield`` with 1000 samples on revision 5e2fa86 also gave 100 % (datasheet section 6.3).
+     - Met. 200 samples a corner in CI. Yield at ``slow`` 100 % at the lower end of its interval (CI run of d95c6f6). ``make yield`` with 1000 samples on revision d95c6f6 also gave 100 % (datasheet section 6.3).
    * - R11
      - The input pair works at the edge of saturation, because its drain sits at its gate's common mode, and no row watches it.
      - High

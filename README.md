@@ -71,7 +71,7 @@ The rows held at one corner or over mismatch are given in the next table, from t
 
 Biquad B alone is judged by `signoff run signoff/biquad.toml`: zero DRC errors, an LVS match, and the Q fitted to its own response between biquad A and the loads, 1.298 to 1.313 over the five corners against a window of 1.280 to 1.333. The drawn block measures 600 by 509 um (305,440 um2), and is shown in `doc/biquad_b_layout.png`.
 
-The headroom rows, the start-up leg, the operating-point checks, the Butterworth rows and the mismatch rows are the project's own. The model rows (model against extracted, from the `model` bench of a `.ci/run` of revision eb0e1a9) are: -3 dB agreement 0.37 % (tt), 0.003 % (slow), 0.11 % (slow_cold), 0.61 % (fast), 0.02 % (fast_hot) against 3 %, and bootstrapped yield at `slow` 100 % (lower end of its 95 % interval) against 99 %. The typical response and the two-tone spectra, from `make plots`, are in `doc/response.png`, `doc/twotone.png` and `doc/twotone_lo.png`.
+The headroom rows, the start-up leg, the operating-point checks, the Butterworth rows and the mismatch rows are the project's own. The model rows (model against extracted, from the `model` bench of the `.ci/run` of revision d95c6f6) are: -3 dB agreement 0.37 % (tt), 0.003 % (slow), 0.11 % (slow_cold), 0.61 % (fast), 0.02 % (fast_hot) against 3 %, and bootstrapped yield at `slow` 100 % (lower end of its 95 % interval) against 99 %. The typical response and the two-tone spectra, from `make plots`, are in `doc/response.png`, `doc/twotone.png` and `doc/twotone_lo.png`.
 
 ## 3. Use
 
@@ -93,11 +93,11 @@ The project needs these tools on the machine:
 - KLayout 0.30 with the kit's PCell library, which `make layout` loads through `KLAYOUT_PATH`.
 - Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs them).
 
-`.ci/run` installs what it uses and runs `make test`. Its last whole run, on a fresh clone with an empty HOME, took 7 min 23 s of wall time on an 8-core machine, of which `make test` took 440 s (the aim is 30 min).
+`.ci/run` installs what it uses and runs `make test`. Its last whole run, on a fresh clone of revision d95c6f6 with an empty HOME, took 49 min 28 s of wall time on an 8-core machine, of which `make test` took 2965 s, over the aim of 30 min. The `model` bench at five corners and its planted fault take most of it (design review R9).
 
 ## 4. Status
 
-Every row of the specification is met at every corner with biquad B extracted, the model's two rows included, and `signoff/pending` holds one row, the model bench's CPU budget. The model's figures at the five corners are in the datasheet (section 6.3), from the `model` bench of a `.ci/run` of revision eb0e1a9: cutoff error 0.003 to 0.61 % (model against extracted), yield at `slow` 100 % at the lower end of its interval. The model bench takes 25.8 CPU minutes at tt (`signoff sim` of the model bench on this revision) against its budget of 10 a corner, which three attempts have not reached (design review R9). The planted faults are caught: the start-up fault (`tests/faults/startup_kick_gate.patch`) by the `startup` row, the layout fault (`tests/faults/layout_mirror_half.patch`) by LVS, and the model's fault (`tests/faults/bias_mirror_ratio.patch`) by `model_yield`.
+Every row of the specification is met at every corner with biquad B extracted, the model's two rows included, and `signoff/pending` holds one row, the model bench's CPU budget. The model's figures at the five corners are in the datasheet (section 6.3), from the `model` bench of the `.ci/run` of revision d95c6f6: cutoff error 0.003 to 0.61 % (model against extracted), yield at `slow` 100 % at the lower end of its interval. The model bench takes 33.9 to 42.4 CPU minutes a corner in that CI run, and 25.8 at tt when run alone (`signoff sim`), against its budget of 10 a corner, which three attempts have not reached (design review R9). The planted faults are caught: the start-up fault (`tests/faults/startup_kick_gate.patch`) by the `startup` row, the layout fault (`tests/faults/layout_mirror_half.patch`) by LVS, and the model's fault (`tests/faults/bias_mirror_ratio.patch`) by `model_yield`.
 
 The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
 
