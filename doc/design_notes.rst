@@ -120,7 +120,7 @@ Each item below was met while the model and its bench were built. Figures are fr
 
 8. **Bias groups dead at fast.** In the first CI run of the bench (revision 2844f1c, stopped once it had failed) a Monte Carlo deck at ``fast`` failed its low-range operating point through gmin and source stepping, and the bench refused the transient fallback. Run by hand, the same deck's high-range operating point, found by gmin stepping, had left some bias groups at zero current (lowest high-range K 0.0098), while a transient operating point gave every biquad a K of 0.975 in both ranges. The Monte Carlo decks now take every operating point from a 40 us transient from zero with the supply at its DC value (``optran``), and the bench checks the DC gain of every sample, grid point, the noise biquad and the whole filter, so a dead bias fails the run. A first version of the start-up check compared a deck's own ``optran`` operating point with its ramped start-up, but ``optran`` holds a ramped source at its value at t = 0, so that operating point had no supply and read an offset of 0. The check now compares the ramped start-up with the Monte Carlo deck's own first two samples.
 
-9. **Model bench close to its time-out.** In the CI run of revision 4d89edd the bench took 54 to 91 CPU minutes a corner (91 at ``slow_cold``, 89 at ``fast``) and close to its time-out of 60 minutes of wall time, because every Monte Carlo deck found three operating points, each a 40 us transient from zero (72 s each at tt, run by hand). The bench now first finds the operating point of one nominal bias group at the corner in both ranges, by the same transient, and hands it to every Monte Carlo deck as a nodeset of every node of every group. The two ranges became two decks with one header, whose netlists differ only in ``vlo``, so they draw the same samples, and Newton converges from the nodesets in about 12 s. At ``fast_hot`` Newton fails and the transient follows, about 20 s in all. Against the former decks, the same seeds gave offsets within 4.6 uV and responses within 1e-5 at all five corners (decks 0 and 19, run by hand on CI's own headers). One set of nodesets for both ranges was tried first, but Newton failed at ``fast`` in the low range and the transient that followed stopped on a time step too small. The bench now takes 25.8 CPU minutes at tt (``signoff sim`` of the model bench at tt, same figures as before to the printed digit) and 33.9 to 42.4 a corner in the CI run of d95c6f6, where 30 of the 40 decks at ``fast_hot`` fell back to the transient, and prints how many decks fell back to the transient (``transient_op_decks``).
+9. **Model bench close to its time-out.** In the CI run of revision 4d89edd the bench took 54 to 91 CPU minutes a corner (91 at ``slow_cold``, 89 at ``fast``) and close to its time-out of 60 minutes of wall time, because every Monte Carlo deck found three operating points, each a 40 us transient from zero (72 s each at tt, run by hand). The bench now first finds the operating point of one nominal bias group at the corner in both ranges, by the same transient, and hands it to every Monte Carlo deck as a nodeset of every node of every group. The two ranges became two decks with one header, whose netlists differ only in ``vlo``, so they draw the same samples, and Newton converges from the nodesets in about 12 s. At ``fast_hot`` Newton fails and the transient follows, about 20 s in all. Against the former decks, the same seeds gave offsets within 4.6 uV and responses within 1e-5 at all five corners (biquad B extracted, decks 0 and 19 run by hand on the headers and netlists of the CI run of 4d89edd). One set of nodesets for both ranges was tried first, but Newton failed at ``fast`` in the low range and the transient that followed stopped on a time step too small. The bench now takes 25.8 CPU minutes at tt (``signoff sim`` of the model bench at tt, same figures as before to the printed digit) and 33.9 to 42.4 a corner in the CI run of d95c6f6, where 30 of the 40 decks at ``fast_hot`` fell back to the transient, and prints how many decks fell back to the transient (``transient_op_decks``).
 
 5. Open points
 ==============
