@@ -18,47 +18,47 @@ Lavbiq AC response in both ranges
 vdd vdd 0 {vdd}
 vss vss 0 0
 
+* One part in both ranges, so that under mismatch the ratio compares the
+* two ranges of the same devices
+vlo   lo 0 dc 0
+ecm   cm 0 vcm 0 1
+vinp  sp cm dc 0 ac 0.5
+vinn  sn cm dc 0 ac 0.5 180
+rinp  sp inp 500
+rinn  sn inn 500
+xdut  vdd vss inp inn outp outn lo vcm lavbiq
+cldp  outp vss 2p
+cldn  outn vss 2p
+
+.control
+set num_threads=1
+
 * ----------------------------------------------------------------------
 * High range
 * ----------------------------------------------------------------------
-ecmhi  cmhi 0 vcmhi 0 1
-vinphi sphi cmhi dc 0 ac 0.5
-vinnhi snhi cmhi dc 0 ac 0.5 180
-rinphi sphi inphi 500
-rinnhi snhi innhi 500
-xhi    vdd vss inphi innhi outphi outnhi vss vcmhi lavbiq
-cldphi outphi vss 2p
-cldnhi outnhi vss 2p
+ac dec 100 100 10meg
+let hi = v(outp)-v(outn)
+meas ac gain_dc_db find vdb(hi) at=100
+let level_hi = gain_dc_db - 3
+meas ac f3db_hi when vdb(hi)=$&level_hi fall=1
+let f3db_hi_khz = f3db_hi / 1e3
+print f3db_hi_khz
+set plot_hi = $curplot
 
 * ----------------------------------------------------------------------
 * Low range
 * ----------------------------------------------------------------------
-ecmlo  cmlo 0 vcmlo 0 1
-vinplo splo cmlo dc 0 ac 0.5
-vinnlo snlo cmlo dc 0 ac 0.5 180
-rinplo splo inplo 500
-rinnlo snlo innlo 500
-xlo    vdd vss inplo innlo outplo outnlo vdd vcmlo lavbiq
-cldplo outplo vss 2p
-cldnlo outnlo vss 2p
-
-.control
-set num_threads=1
+let supply = @vdd[dc]
+alter vlo dc = $&supply
 ac dec 100 100 10meg
-let hi = v(outphi)-v(outnhi)
-let lo = v(outplo)-v(outnlo)
-
-meas ac gain_dc_db find vdb(hi) at=100
+let lo = v(outp)-v(outn)
 meas ac gain_dc_lo_db find vdb(lo) at=100
-let level_hi = gain_dc_db - 3
 let level_lo = gain_dc_lo_db - 3
-meas ac f3db_hi when vdb(hi)=$&level_hi fall=1
 meas ac f3db_lo when vdb(lo)=$&level_lo fall=1
-let f3db_hi_khz = f3db_hi / 1e3
 let f3db_lo_khz = f3db_lo / 1e3
-let ratio = f3db_lo / f3db_hi
-print f3db_hi_khz f3db_lo_khz ratio
+let ratio = f3db_lo / {$plot_hi}.f3db_hi
+print f3db_lo_khz ratio
 
-wrdata ac_response.txt hi lo
+wrdata ac_response.txt {$plot_hi}.hi lo
 .endc
 .end

@@ -21,9 +21,10 @@ xr_deg6     deg5   deg6   vss         rppd         w=1u  l=31u
 xr_deg7     deg6   deg7   vss         rppd         w=1u  l=31u
 xr_deg8     deg7   sn     vss         rppd         w=1u  l=31u
 
-* Two antiparallel 75 fF halves across the resistor. Their lead cancels the
-* lag of the pair and the folding node to within 0.1 deg at 1 MHz at every
-* corner, because R C of the kit passives grows where the MOS poles slow.
+* Two antiparallel halves of about 37.5 fF across the resistor. Their lead
+* cancels the lag of the pair and the folding node to within 0.1 deg at
+* 1 MHz at every corner, because R C of the kit passives grows where the
+* MOS poles slow.
 xc_degp     sp     sn                 cap_cmim     w=4.95u l=4.95u
 xc_degn     sn     sp                 cap_cmim     w=4.95u l=4.95u
 

@@ -12,7 +12,7 @@ import math
 
 import numpy as np
 
-from .measure import MeasurementError
+from .errors import MeasurementError
 
 
 def fit_biquad(frequency, response, upper=None):

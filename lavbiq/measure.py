@@ -15,9 +15,8 @@ import sys
 
 import numpy as np
 
-
-class MeasurementError(ValueError):
-    """The data cannot give the figure asked for."""
+from .errors import MeasurementError
+from .fit import fit_biquad
 
 
 # ----------------------------------------------------------------------
@@ -181,8 +180,6 @@ def section(frequency, source, output):
     The fit stops where the section has fallen 20 dB below its DC gain, so
     that poles far above the section do not pull it.
     """
-    from .fit import fit_biquad
-
     frequency = np.asarray(frequency, dtype=float)
     ratio = np.asarray(output, dtype=complex) / np.asarray(source, dtype=complex)
     if not np.all(np.isfinite(ratio)):
