@@ -30,15 +30,17 @@ plots: typical slow
 	klayout -zz -r layout/picture.py -rd gds=build/gds/lavbiq_biquad_b.gds -rd png=doc/biquad_b_layout.png
 
 # ----------------------------------------------------------------------
-# Drawn biquad B
+# Drawn blocks
 # ----------------------------------------------------------------------
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/gds/lavbiq_biquad_b.gds
+DRAWN := lavbiq_biquad_b
 
-build/gds/lavbiq_biquad_b.gds: layout/biquad_b.py
-	klayout -zz -r layout/biquad_b.py -rd cell=lavbiq_biquad_b
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/lavbiq.py
+	klayout -zz -r layout/lavbiq.py -rd cell=$*
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

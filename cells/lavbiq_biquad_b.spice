@@ -26,7 +26,7 @@ xcmfb2 vdd vss outp outn vcm cmfb2 nbias pcas lavbiq_cmfb
 * Tuned at tt from a second-order fit of the extracted section for a pole
 * of 192.4 kHz and Q 1.3066, with the cells, the common-mode capacitors, the
 * banks' off state, the drawn wiring and the 2 pF loads counted. The
-* layout draws each half as units of the same total (layout/biquad_b.py).
+* layout draws each half as units of the same total (layout/lavbiq.py).
 xc1p n1p  n1n  cap_cmim w=44.57u l=44.57u
 xc1n n1n  n1p  cap_cmim w=44.57u l=44.57u
 xc2p outp outn cap_cmim w=63.34u l=63.34u

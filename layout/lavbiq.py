@@ -1,5 +1,5 @@
 # ======================================================================
-# biquad_b.py  Drawn biquad B and its blocks, klayout.db
+# lavbiq.py  Drawn blocks of the filter, klayout.db
 # ======================================================================
 
 import collections
