@@ -6,7 +6,7 @@ PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG   := signoff/lavbiq.toml
 
-.PHONY: typical slow test pytest signoff plots layout headroom yield clean
+.PHONY: typical slow test pytest signoff plots layout headroom yield linearity clean
 
 # ----------------------------------------------------------------------
 # Filter at typical, both ranges
@@ -28,6 +28,14 @@ plots: typical slow
 	$(PYTHON) -m lavbiq.plots build/signoff build/plots
 	cp build/plots/response.png build/plots/twotone.png build/plots/twotone_lo.png build/plots/cutoff_slow.png doc/
 	klayout -zz -r layout/picture.py -rd gds=build/gds/lavbiq_biquad_b.gds -rd png=doc/biquad_b_layout.png
+
+# IM3 against tone level at tt, high range, and the dynamic range against
+# the output noise. The datasheet records the last run.
+linearity: layout
+	-signoff sim $(CONFIG) twotone --corner tt --samples 0 --at tone=0.08,0.16,0.24
+	signoff sim $(CONFIG) noise --corner tt --samples 0
+	$(PYTHON) -m lavbiq.linearity build/signoff build/plots > build/linearity.txt; \
+	status=$$?; cat build/linearity.txt; exit $$status
 
 # ----------------------------------------------------------------------
 # Drawn blocks

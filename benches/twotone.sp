@@ -21,11 +21,14 @@ vss vss 0 0
 * ----------------------------------------------------------------------
 * Driver, two tones of 80 mV peak differential each
 * ----------------------------------------------------------------------
+* tone is the peak differential level of each tone. The linearity sweep
+* raises it with signoff sim --at tone=...
+.param tone=0.08
 ecm   cm 0 vcm 0 1
-vinp1 sp1 cm sin(0 40m 95k)
-vinp2 sp  sp1 sin(0 40m 100k)
-vinn1 sn1 cm sin(0 -40m 95k)
-vinn2 sn  sn1 sin(0 -40m 100k)
+vinp1 sp1 cm sin(0 {tone/2} 95k)
+vinp2 sp  sp1 sin(0 {tone/2} 100k)
+vinn1 sn1 cm sin(0 {-tone/2} 95k)
+vinn2 sn  sn1 sin(0 {-tone/2} 100k)
 rinp  sp inp 500
 rinn  sn inn 500
 

@@ -166,12 +166,32 @@ def _print(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def tone_amplitude(given, parameter=None, environment=None):
+    """Input peak of each tone, V.
+
+    A run that sets the deck's tone parameter (signoff sim --at tone=...)
+    exports it as SIGNOFF_<PARAMETER>, which then replaces the given level.
+    """
+    environment = os.environ if environment is None else environment
+    text = environment.get(f"SIGNOFF_{parameter.upper()}", "") if parameter else ""
+    if not text:
+        return given
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_{parameter.upper()} is {text!r}, not a level") from None
+    if not value > 0:
+        raise MeasurementError(f"SIGNOFF_{parameter.upper()} is {value}, not a positive level")
+    return value
+
+
 def _twotone(arguments):
     data = read_columns(arguments.file, 2)
     result = two_tone(data[:, 0], data[:, 1], arguments.tones[0], arguments.tones[1], *arguments.window)
+    amplitude = tone_amplitude(arguments.amplitude, arguments.amplitude_parameter)
     _print("im3_dbc", result["im3_dbc"])
     for key in ("tone_low", "tone_high"):
-        _print("gain_db", 20 * math.log10(result[key] / arguments.amplitude))
+        _print("gain_db", 20 * math.log10(result[key] / amplitude))
 
 
 def section(frequency, source, output):
@@ -223,6 +243,8 @@ def main(argv=None):
     tone.add_argument("--tones", nargs=2, type=float, required=True, metavar="HZ")
     tone.add_argument("--window", nargs=2, type=float, required=True, metavar="S")
     tone.add_argument("--amplitude", type=float, required=True, help="input peak of each tone, V")
+    tone.add_argument("--amplitude-parameter", metavar="NAME",
+                      help="deck parameter whose SIGNOFF_NAME, when a run sets it, replaces --amplitude")
     sweep = commands.add_parser("ac", help="Butterworth deviation from frequency, real, imaginary columns")
     sweep.add_argument("file")
     sweep.add_argument("--names", nargs="+", required=True, help="one name a response, in column order")

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from lavbiq.measure import (MeasurementError, butterworth_deviation, cutoff, main, read_columns, section,
-                            tone_phasors, two_tone)
+                            tone_amplitude, tone_phasors, two_tone)
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -267,3 +267,31 @@ def test_section_command_fails_on_garbled_file():
                           "--names", "hi"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
     assert "not a number" in run.stderr
+
+
+# ----------------------------------------------------------------------
+# Tone level from the run's parameter
+# ----------------------------------------------------------------------
+
+def test_tone_amplitude_follows_the_run_parameter():
+    assert tone_amplitude(0.08, "tone", {"SIGNOFF_TONE": "0.16"}) == pytest.approx(0.16)
+    assert tone_amplitude(0.08, "tone", {}) == pytest.approx(0.08)
+    assert tone_amplitude(0.08, None, {"SIGNOFF_TONE": "0.16"}) == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("text", ["abc", "-0.1", "0"])
+def test_tone_amplitude_refuses_a_bad_parameter(text):
+    with pytest.raises(MeasurementError, match="SIGNOFF_TONE"):
+        tone_amplitude(0.08, "tone", {"SIGNOFF_TONE": text})
+
+
+def test_twotone_gain_against_the_swept_level(tmp_path, capsys, monkeypatch):
+    time = uneven_time(250e-6, 20e-9)
+    value = tones(time, [(95e3, 0.15, 0.0), (100e3, 0.16, 0.0), (90e3, 1e-3, 0.0)])
+    path = tmp_path / "out.txt"
+    np.savetxt(path, np.column_stack((time, value)))
+    monkeypatch.setenv("SIGNOFF_TONE", "0.16")
+    main(["twotone", str(path), "--tones", "95e3", "100e3", "--window", "50e-6", "250e-6",
+          "--amplitude", "0.08", "--amplitude-parameter", "tone"])
+    gains = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith("gain_db")]
+    assert gains == pytest.approx([20 * math.log10(0.15 / 0.16), 0.0], abs=0.01)
