@@ -35,7 +35,7 @@ plots: typical slow
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-DRAWN := lavbiq_biquad_b
+DRAWN := lavbiq_biquad_b lavbiq_bias
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -52,6 +52,7 @@ pytest:
 
 signoff: layout
 	signoff run signoff/biquad.toml; first=$$?; \
+	signoff run signoff/bias.toml; bias=$$?; [ $$first -ne 0 ] || first=$$bias; \
 	signoff run $(CONFIG); status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	[ $$first -eq 0 ] && exit $$status || exit $$first

@@ -30,17 +30,28 @@ xdut vdd vss inp inn outp outn vss vcm lavbiq
 cldp outp vss 2p
 cldn outn vss 2p
 
+* The extracted bias's devices are renumbered, so the core device, the
+* kick device and the last pull-up are copied, each driven at the node
+* voltages of its original, and their currents are read from the copies.
+ecore_g  core_g  0  xdut.xbias.ng   0  1
+xcore    core_g  core_g  vss  vss  sg13_lv_nmos w=12u l=3u ng=2
+ekick_d  kick_d  0  xdut.xbias.pg   0  1
+ekick_g  kick_g  0  xdut.xbias.su   0  1
+xkick    kick_d  kick_g  vss  vss  sg13_lv_nmos w=1u l=1u
+eup_d    up_d    0  xdut.xbias.su   0  1
+eup_g    up_g    0  xdut.xbias.run  0  1
+eup_s    up_s    0  xdut.xbias.su3  0  1
+xup      up_d    up_g    up_s vdd  sg13_lv_pmos w=0.3u l=50u
+
 .save v(outp) v(outn) v(vcm) i(vdd) v(xdut.xa.n1p) v(xdut.xa.n1n)
-.save @n.xdut.xbias.xgm1.nsg13_lv_nmos[ids]
-.save @n.xdut.xbias.xsu_kick.nsg13_lv_nmos[ids]
-.save @n.xdut.xbias.xsu_up4.nsg13_lv_pmos[ids]
+.save @n.xcore.nsg13_lv_nmos[ids] @n.xkick.nsg13_lv_nmos[ids] @n.xup.nsg13_lv_pmos[ids]
 
 .control
 set num_threads=1
 
 * Operating point, kept to compare with the state the filter starts into
 op
-let op_core = @n.xdut.xbias.xgm1.nsg13_lv_nmos[ids]
+let op_core = @n.xcore.nsg13_lv_nmos[ids]
 let op_vcm = v(vcm)
 let op_cm = (v(outp) + v(outn)) / 2
 
@@ -57,8 +68,8 @@ foreach ramp 1u 1m
     tran 1u 1.1m uic
   end
   let ramp_end = $ramp
-  let core = @n.xdut.xbias.xgm1.nsg13_lv_nmos[ids]
-  let leg = @n.xdut.xbias.xsu_kick.nsg13_lv_nmos[ids] + abs(@n.xdut.xbias.xsu_up4.nsg13_lv_pmos[ids])
+  let core = @n.xcore.nsg13_lv_nmos[ids]
+  let leg = @n.xkick.nsg13_lv_nmos[ids] + abs(@n.xup.nsg13_lv_pmos[ids])
   let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
   meas tran core_up when core=1.2u rise=last
   meas tran cm_in when cm_error=10m fall=last

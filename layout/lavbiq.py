@@ -103,6 +103,34 @@ UPPER_LINES = ["vdd", "lo", "vcm", "nbias", "pcas", "vss", "cmfb1", "vss", "cmfb
                "n1p", "n1n", "vss"]
 BLOCK_GAP = 8.0
 
+# Bias generator. The core's fingers are the pair's: xgm1 (a) against
+# xgm2 (b) in two rows, with one a either side of the centre column. Every
+# 14u/5u P unit stands in one array of two rows, each the other's mirror
+# image, and every 10u/15u N unit in a 3 by 3 array whose centre is an
+# nbias unit. The devices of no unit size are placed singly, by key.
+BIAS_CORE = (6.0, 3.0, 1)
+BIAS_CORE_ORDER = ("dbbbabbbbbd", "dbbbbbabbbd")
+BIAS_CASCODE_ORDER = "dvabtbavd"
+BIAS_N_UNIT = (10.0, 15.0, 1)
+BIAS_N_ORDER = ("dpatd", "daaad", "dsapd")
+BIAS_P_UNIT = (14.0, 5.0, 1)
+BIAS_P_ORDER = ("dqnvmrgcnbd", "dbncgnmvnqd")
+BIAS_N_SINGLES = [("sc", (15.0, 3.0, 1)), ("nc", (1.15, 3.0, 1)), ("dn", (2.0, 1.0, 1)),
+                  ("kick", (1.0, 1.0, 1)), ("rdn", (0.3, 120.0, 1))]
+BIAS_P_SINGLES = [("pc", (10.0, 1.0, 1)), ("up1", (0.3, 50.0, 1)), ("up2", (0.3, 50.0, 1)),
+                  ("up3", (0.3, 50.0, 1)), ("up4", (0.3, 50.0, 1))]
+# rppd w, the schematic's l and the segments drawn
+BIAS_RB = (2.0, 228.0, 6)
+BIAS_PCAS_DROP = (1.0, 280.0, 8)
+BIAS_TAIL_DRAIN = (1.0, 395.0, 10)
+BIAS_VCM_CAP = 26.0                     # cap_cmim side
+BIAS_KICK_CAP = 5.0
+# Each joint of a segmented rppd adds two heads of 35 ohm um / w, each
+# worth this much body length at the typical sheet resistance. The
+# segments are shortened by it, so the drawn chain has the resistance of
+# the schematic's one device.
+RPPD_HEAD = 0.135
+
 
 def mim_capacitance(width, length):
     return MIM_AREA * width * length + MIM_EDGE * (width + length)
@@ -982,6 +1010,130 @@ def biquad():
 
 
 # ======================================================================
+# Bias generator
+# ======================================================================
+# NMOS rows from the bottom (reference N units, core pair, cascodes and
+# single devices), then the PMOS rows. The resistor chains stand right of
+# the N units, with their lines in a band below them, and the capacitors
+# right of the core pair.
+
+BIAS_PORTS = ("vdd", "vss", "nbias", "pbias", "pcas", "ncas", "vcm")
+
+
+def segments(size):
+    """(w, l) of one segment and the count, for an rppd of the given w, l and segments."""
+    width, length, count = size
+    return (width, round((length - (count - 1) * 2 * RPPD_HEAD) / count / GRID) * GRID), count
+
+
+def single_row(cell, kind, devices, x0, y0):
+    """Single devices side by side, from [(key, size)]."""
+    row, x = [], x0
+    for key, size in devices:
+        row += unit_row(cell, kind, size, [key], x, y0)
+        x = row[-1].active.right + 3.0
+    return row
+
+
+def bias():
+    cell = LAYOUT.create_cell("lavbiq_bias")
+    wiring = Channels(cell)
+    reference_nets = {"a": ("nbias", "nbias", "vss"), "t": ("pbt", "nbias", "vss"), "s": ("pbs", "nbias", "vss"),
+                      "p": ("pcas", "nbias", "vss"), "d": ("vss", "vss", "vss")}
+    core_nets = {"a": ("ng", "ng", "vss"), "b": ("d2", "ng", "rb"), "d": ("vss", "vss", "vss")}
+    nmos_nets = {"a": ("nc", "nc", "ng"), "b": ("pg", "nc", "d2"), "v": ("vcm", "vcm", "tdrain"),
+                 "t": ("pbias", "vcm", "pbt"), "d": ("vss", "vss", "vss"),
+                 "sc": ("pbias", "ncas", "pbs"), "nc": ("ncas", "ncas", "vss"), "dn": ("su", "ng", "vss"),
+                 "kick": ("pg", "su", "vss"), "rdn": ("run", "vdd", "vss")}
+    pmos_nets = {"m": ("nc", "pg", "vdd"), "g": ("pg", "pg", "vdd"), "r": ("run", "pg", "vdd"),
+                 "n": ("nbias", "pg", "vdd"), "v": ("vcm", "pg", "vdd"), "c": ("ncas", "pg", "vdd"),
+                 "b": ("pbf", "pbias", "vdd"), "q": ("pca", "pca", "vdd"), "d": ("vdd", "vdd", "vdd"),
+                 "pc": ("pbias", "pcas", "pbf"), "up1": ("su1", "run", "vdd"), "up2": ("su2", "run", "su1"),
+                 "up3": ("su3", "run", "su2"), "up4": ("su", "run", "su3")}
+
+    # reference N units, resistor chains beside them
+    below = wiring.band([], ["rb", "vss", "pca", "pcas", "tdrain"])
+    rows, band = rail_rows(cell, wiring, "nmos", BIAS_N_UNIT, BIAS_N_ORDER, reference_nets, "vss",
+                           upper=["vss", "rb", "vcm", "su", "vdd"])
+    x = max(device.active.right for row in rows for device in row) + 4.0
+    y = rows[0][0].active.bottom
+    for size, (first, last) in ((BIAS_RB, ("rb", "vss")), (BIAS_PCAS_DROP, ("pca", "pcas")),
+                                (BIAS_TAIL_DRAIN, ("tdrain", "vss"))):
+        segment, count = segments(size)
+        start, end = resistor_chain(cell, segment, count, x, y, pitch=segment[0] + 1.0)
+        for net, (head_x, head_y) in ((first, start), (last, end)):
+            wiring.rise(net, head_x, head_y, "metal1", 0.15, below["upper", net])
+        x += count * (segment[0] + 1.0) + 2.0
+
+    # core pair, sources on vss and rb, capacitors beside it
+    for k, order in enumerate(BIAS_CORE_ORDER):
+        wiring.y += 1.85
+        core = unit_row(cell, "nmos", BIAS_CORE, order, 0, wiring.y)
+        rail_taps(cell, wiring, "nmos", core, "vss", joined=False)
+        rise_sources(wiring, core, core_nets, band)
+        if k == 0:
+            x = core[-1].active.right + 4.0
+            for side, top_net, bottom_net in ((BIAS_VCM_CAP, "vcm", "vss"), (BIAS_KICK_CAP, "su", "vdd")):
+                offsets = TERMINALS["down"] if side > 2 * TERMINALS["down"][1] else (1.2, side - 1.2)
+                for net, pad_x, pad_y in mim(cell, x, wiring.y, side, side, top_net, bottom_net, "down", *offsets):
+                    wiring.rise(net, pad_x, pad_y, "metal4", 0.3, band["upper", net])
+                x += side + 3.0
+        wiring.y = row_top(core)
+        upper = ["ng", "d2", "tdrain", "pbt", "pbs", "vss"] if k == len(BIAS_CORE_ORDER) - 1 else ["vss", "rb"]
+        band = wiring.band(row_nets(core, core_nets), upper)
+        rise_row(wiring, core, core_nets, band)
+
+    # core cascodes, vcm replica pair, pbias tail cascode and the short single devices
+    wiring.y += 1.85
+    devices = unit_row(cell, "nmos", BIAS_CORE, BIAS_CASCODE_ORDER, 0, wiring.y)
+    devices += single_row(cell, "nmos", BIAS_N_SINGLES[:-1], devices[-1].active.right + 3.0, wiring.y)
+    rail_taps(cell, wiring, "nmos", devices, "vss", joined=False)
+    rise_sources(wiring, devices, nmos_nets, band)
+    wiring.y = row_top(devices)
+    band = wiring.band(row_nets(devices, nmos_nets), [])
+    rise_row(wiring, devices, nmos_nets, band)
+
+    # run pull-down
+    wiring.y += 1.85
+    devices = single_row(cell, "nmos", BIAS_N_SINGLES[-1:], 0, wiring.y)
+    rail_taps(cell, wiring, "nmos", devices, "vss")
+    wiring.y = row_top(devices)
+    band = wiring.band(row_nets(devices, nmos_nets), [])
+    rise_row(wiring, devices, nmos_nets, band)
+
+    # P units with the pull-up chain beside them, wells on vdd
+    well_bottom, rows = wiring.y, []
+    for k, order in enumerate(BIAS_P_ORDER):
+        wiring.y += 2.5 if k == 0 else 1.85
+        units = unit_row(cell, "pmos", BIAS_P_UNIT, order, 0, wiring.y)
+        chain = single_row(cell, "pmos", BIAS_P_SINGLES[1 + k:2 + k], units[-1].active.right + 3.0, wiring.y)
+        rail_taps(cell, wiring, "pmos", units, "vdd")
+        rail_taps(cell, wiring, "pmos", chain, "vdd", joined=k == 0)
+        if k > 0:
+            rise_sources(wiring, chain, pmos_nets, band)
+        wiring.y = row_top(units + chain)
+        band = wiring.band(row_nets(units + chain, pmos_nets), ["su1"] if k == 0 else ["pbf", "su2", "su3"])
+        rise_row(wiring, units + chain, pmos_nets, band)
+        rows.append(units + chain)
+
+    # pcas cascode of the pbias reference and the rest of the chain
+    wiring.y += 1.85
+    devices = single_row(cell, "pmos", [BIAS_P_SINGLES[0]] + BIAS_P_SINGLES[3:], 0, wiring.y)
+    rail_taps(cell, wiring, "pmos", devices, "vdd", joined=False)
+    rise_sources(wiring, devices, pmos_nets, band)
+    wiring.y = row_top(devices)
+    band = wiring.band(row_nets(devices, pmos_nets), [])
+    rise_row(wiring, devices, pmos_nets, band)
+    nwell(cell, rows + [devices], well_bottom)
+
+    # Inner nets take the trunks next to the rows, and the ports the outer ones.
+    order = ["ng", "rb", "d2", "nc", "pg", "pbt", "pbs", "tdrain", "run", "su", "su1", "su2", "su3", "pbf",
+             "pca", "vss", "nbias", "pbias", "pcas", "ncas", "vcm", "vdd"]
+    ports = wiring.trunks(order, -2.0 - TRUNK_WIDTH / 2)
+    return cell, [(net, port) for net, port in ports if net in BIAS_PORTS]
+
+
+# ======================================================================
 # Output
 # ======================================================================
 
@@ -997,7 +1149,7 @@ def main():
     name = settings.get("cell") or "lavbiq_biquad_b"
     bank = "bank" + str(settings.get("bank") or "1")
     builders = {"lavbiq_capbank": lambda: capbank(bank), "lavbiq_capacitors": capacitor_block,
-                "lavbiq_cmfb": cmfb, "lavbiq_gm": gm, "lavbiq_biquad_b": biquad}
+                "lavbiq_cmfb": cmfb, "lavbiq_gm": gm, "lavbiq_biquad_b": biquad, "lavbiq_bias": bias}
     top, ports = builders[name]()
     for net, (metal, x, y) in dict(ports).items():
         label(top, metal, x, y, net)
