@@ -116,9 +116,10 @@ BIAS_N_ORDER = ("dpatd", "daaad", "dsapd")
 BIAS_P_UNIT = (14.0, 5.0, 1)
 BIAS_P_ORDER = ("dqnvmrgcnbd", "dbncgnmvnqd")
 BIAS_N_SINGLES = [("sc", (15.0, 3.0, 1)), ("nc", (1.15, 3.0, 1)), ("dn", (2.0, 1.0, 1)),
-                  ("kick", (1.0, 1.0, 1)), ("rdn", (0.3, 120.0, 1))]
-BIAS_P_SINGLES = [("pc", (10.0, 1.0, 1)), ("up1", (0.3, 50.0, 1)), ("up2", (0.3, 50.0, 1)),
-                  ("up3", (0.3, 50.0, 1)), ("up4", (0.3, 50.0, 1))]
+                  ("kick", (1.0, 1.0, 1))]
+BIAS_RUN_PULL_DOWN = (0.3, 120.0, 1)
+BIAS_PULL_UP = (0.3, 50.0, 1)           # each of the four in series
+BIAS_PBIAS_CASCODE = (10.0, 1.0, 1)
 # rppd w, the schematic's l and the segments drawn
 BIAS_RB = (2.0, 228.0, 6)
 BIAS_PCAS_DROP = (1.0, 280.0, 8)
@@ -1086,7 +1087,7 @@ def bias():
     # core cascodes, vcm replica pair, pbias tail cascode and the short single devices
     wiring.y += 1.85
     devices = unit_row(cell, "nmos", BIAS_CORE, BIAS_CASCODE_ORDER, 0, wiring.y)
-    devices += single_row(cell, "nmos", BIAS_N_SINGLES[:-1], devices[-1].active.right + 3.0, wiring.y)
+    devices += single_row(cell, "nmos", BIAS_N_SINGLES, devices[-1].active.right + 3.0, wiring.y)
     rail_taps(cell, wiring, "nmos", devices, "vss", joined=False)
     rise_sources(wiring, devices, nmos_nets, band)
     wiring.y = row_top(devices)
@@ -1095,7 +1096,7 @@ def bias():
 
     # run pull-down
     wiring.y += 1.85
-    devices = single_row(cell, "nmos", BIAS_N_SINGLES[-1:], 0, wiring.y)
+    devices = unit_row(cell, "nmos", BIAS_RUN_PULL_DOWN, ["rdn"], 0, wiring.y)
     rail_taps(cell, wiring, "nmos", devices, "vss")
     wiring.y = row_top(devices)
     band = wiring.band(row_nets(devices, nmos_nets), [])
@@ -1106,7 +1107,7 @@ def bias():
     for k, order in enumerate(BIAS_P_ORDER):
         wiring.y += 2.5 if k == 0 else 1.85
         units = unit_row(cell, "pmos", BIAS_P_UNIT, order, 0, wiring.y)
-        chain = single_row(cell, "pmos", BIAS_P_SINGLES[1 + k:2 + k], units[-1].active.right + 3.0, wiring.y)
+        chain = unit_row(cell, "pmos", BIAS_PULL_UP, [f"up{k + 1}"], units[-1].active.right + 3.0, wiring.y)
         rail_taps(cell, wiring, "pmos", units, "vdd")
         rail_taps(cell, wiring, "pmos", chain, "vdd", joined=k == 0)
         if k > 0:
@@ -1118,7 +1119,8 @@ def bias():
 
     # pcas cascode of the pbias reference and the rest of the chain
     wiring.y += 1.85
-    devices = single_row(cell, "pmos", [BIAS_P_SINGLES[0]] + BIAS_P_SINGLES[3:], 0, wiring.y)
+    devices = single_row(cell, "pmos", [("pc", BIAS_PBIAS_CASCODE), ("up3", BIAS_PULL_UP), ("up4", BIAS_PULL_UP)],
+                         0, wiring.y)
     rail_taps(cell, wiring, "pmos", devices, "vdd", joined=False)
     rise_sources(wiring, devices, pmos_nets, band)
     wiring.y = row_top(devices)
