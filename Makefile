@@ -35,7 +35,7 @@ plots: typical slow
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-DRAWN := lavbiq_biquad_b
+DRAWN := lavbiq_biquad_a lavbiq_biquad_b
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -51,7 +51,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
-	signoff run signoff/biquad.toml; first=$$?; \
+	signoff run signoff/biquad_a.toml; first=$$?; \
+	signoff run signoff/biquad.toml || first=1; \
 	signoff run $(CONFIG); status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	[ $$first -eq 0 ] && exit $$status || exit $$first

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------
 """Replica devices that give Vds and Vdsat of every current-carrying device.
 
-Biquad B is simulated from its extracted netlist, whose devices are
-renumbered, so the bench cannot ask them for Vdsat. Each replica is a kit
+Both biquads are simulated from their extracted netlists, whose devices
+are renumbered, so the bench cannot ask them for Vdsat. Each replica is a kit
 device of the same size whose terminals are driven by ideal copies of the
 real device's node voltages, so it sits at the same operating point and
 loads nothing. The sink and the NMOS cascode of each side are copied as one
@@ -28,7 +28,7 @@ TOP_PORTS = {"xa": {"inp": "inp", "inn": "inn", "outp": "xdut.midp", "outn": "xd
              "xb": {"inp": "xdut.midp", "inn": "xdut.midn", "outp": "outp", "outn": "outn"}}
 BIAS = ("nbias", "pbias", "pcas", "ncas", "vcm")
 # Biquads that the bench simulates extracted, whose inner nets join with _
-EXTRACTED = ("xb",)
+EXTRACTED = ("xa", "xb")
 
 SINGLE = ("xm_tailp", "xm_tailn", "xm_inp", "xm_inn", "xm_foldp", "xm_foldn", "xm_foldcp", "xm_foldcn",
           "xm_pcasp", "xm_pcasn")

@@ -11,8 +11,8 @@ drives NODE_amp, a zero-volt source joins NODE_amp to NODE, and a zero-amp
 source can push current into NODE. Their AC levels are the parameters
 probe_v_TAG and probe_i_TAG, TAG being a1, a2, b1 or b2 (biquad, amplifier).
 
-Biquad B comes from the netlist that signoff hands the bench, so it is the
-extracted netlist whenever the block is drawn. There the amplifier's side
+Each biquad comes from the netlist that signoff hands the bench, so it is
+the extracted netlist whenever the block is drawn. There the amplifier's side
 of the line is every device that touches it and also a net of the
 amplifier's own (named after its instance, such as xcmfb1_cmfbu), while
 the folding sources of the transconductors and the wire capacitance stay
@@ -136,7 +136,7 @@ def probed_top():
 
 
 def probed_netlist(netlist_text):
-    """The probed biquads and top, biquad B taken from the given netlist
+    """The probed biquads and top, each biquad taken from the given netlist
     where it is there and from its schematic otherwise."""
     given = subcircuits(netlist_text)
     text, tags = [], []

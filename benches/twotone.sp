@@ -37,7 +37,7 @@ cldn  outn vss 2p
 * Headroom replicas
 * ----------------------------------------------------------------------
 * Each device of each transconductor has a replica at its operating point,
-* because the extracted biquad B cannot be asked for Vdsat by name.
+* because the extracted biquads cannot be asked for Vdsat by name.
 .include twotone_headroom.inc
 
 .control

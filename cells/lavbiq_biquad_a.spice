@@ -23,13 +23,14 @@ xcmfb2 vdd vss outp outn vcm cmfb2 nbias pcas lavbiq_cmfb
 * Integrating capacitors
 * ----------------------------------------------------------------------
 * Each is two antiparallel halves, so both sides carry one bottom plate.
-* Tuned at tt from a second-order fit of the section for a pole of
-* 192.4 kHz and Q 0.5412, with the cells, the common-mode capacitors, the
-* banks' off state and the wire loads counted.
-xc1p n1p  n1n  cap_cmim w=75.94u l=75.94u
-xc1n n1n  n1p  cap_cmim w=75.94u l=75.94u
-xc2p outp outn cap_cmim w=38.13u l=38.13u
-xc2n outn outp cap_cmim w=38.13u l=38.13u
+* Tuned at tt from a second-order fit of the extracted section for a pole
+* of 192.4 kHz and Q 0.5412, with the cells, the common-mode capacitors, the
+* banks' off state, the drawn wiring and biquad B's inputs counted. The
+* layout draws each half as units of the same total (layout/lavbiq.py).
+xc1p n1p  n1n  cap_cmim w=74.86u l=74.86u
+xc1n n1n  n1p  cap_cmim w=74.86u l=74.86u
+xc2p outp outn cap_cmim w=36.16u l=36.16u
+xc2n outn outp cap_cmim w=36.16u l=36.16u
 
 * Both nodes of this section are light, so 1 pF a side to ground brings
 * their common-mode load within a factor of three of the loaded output.
@@ -43,22 +44,7 @@ xcg2n outn vss cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------
 * Each bank equals its node's total, so lo halves the cutoff. Tuned at tt
 * for a fitted low-range pole of exactly half the high-range one.
-xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=77.94u lc=77.94u
-xbank2 vdd vss outp outn lo lavbiq_capbank wc=43.38u lc=43.38u
-
-* ----------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------
-* Estimates for this section and its cells, which hold kit devices only:
-* 40 fF of own wiring, 20 fF for each cell output, the bank's switch wells
-* (0.4 fF per um of switch width) and 5 fF of its wiring, and the bottom
-* plate of the main capacitor (8 aF/um2). The banks' own bottom plates
-* follow the range and are left out.
-cwire_n1p   n1p   vss 160f
-cwire_n1n   n1n   vss 160f
-cwire_outp  outp  vss 106f
-cwire_outn  outn  vss 106f
-cwire_cmfb1 cmfb1 vss 20f
-cwire_cmfb2 cmfb2 vss 20f
+xbank1 vdd vss n1p  n1n  lo lavbiq_capbank wc=77.10u lc=77.10u
+xbank2 vdd vss outp outn lo lavbiq_capbank wc=42.64u lc=42.64u
 
 .ends lavbiq_biquad_a

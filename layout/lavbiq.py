@@ -21,21 +21,31 @@ MIM_EDGE = 0.08             # fF/um of w + l
 # typical capacitance of one half, the units per half and the nets of both
 # halves. Each half is the mirror image of its partner through the array
 # centre, so every capacitor's centroid is the centre. The grounded halves
-# of Cg1 are placed first, so that each one's units share a row and have
-# their own centroid there as well.
+# are placed first, so that each one's units share a row and have their
+# own centroid there as well.
 UNIT_WIDTH = 16.0
 UNIT_GAP_X = 2.0            # MIM to MIM across columns
 UNIT_GAP_Y = 2.0            # MIM to MIM between bands
 
+# Biquad B
 #               half C  units  half 0 (top, bottom)      half 1 (top, bottom)
-CAPACITORS = {
+CAPACITORS_B = {
     "cg1":     (1002.6,  4,   ("n1p", "vss"),           ("n1n", "vss")),
     "c1":      (2987.5,  8,   ("n1p", "n1n"),           ("n1n", "n1p")),
     "c2":      (6028.8, 16,   ("outp", "outn"),         ("outn", "outp")),
     "bank1":   (3514.7,  9,   ("plate_p1", "plate_n1"), ("plate_n1", "plate_p1")),
     "bank2":   (6970.4, 18,   ("plate_p2", "plate_n2"), ("plate_n2", "plate_p2")),
 }
-ARRAY_COLUMNS = 11                      # active columns, inside the dummy ring
+
+# Biquad A, with grounded halves at both nodes
+CAPACITORS_A = {
+    "cg1":     (1002.6,  4,   ("n1p", "vss"),           ("n1n", "vss")),
+    "cg2":     (1002.6,  4,   ("outp", "vss"),          ("outn", "vss")),
+    "c1":      (8418.0, 23,   ("n1p", "n1n"),           ("n1n", "n1p")),
+    "c2":      (1967.1,  6,   ("outp", "outn"),         ("outn", "outp")),
+    "bank1":   (8929.0, 24,   ("plate_p1", "plate_n1"), ("plate_n1", "plate_p1")),
+    "bank2":   (2734.1,  8,   ("plate_p2", "plate_n2"), ("plate_n2", "plate_p2")),
+}
 
 # Range bank (w, l, fingers). The series switches follow the bank
 # capacitor as the schematic sizes them, 2 wc lc / 85 um wide.
@@ -82,7 +92,7 @@ CMFB_LOAD_ORDER = "abba"
 CMFB_CASCODE = (5.0, 1.0, 1)
 CMFB_CASCODE_ORDER = "abba"
 
-# Biquad B: port maps of the placed blocks. The transconductors form the
+# Port maps of a biquad's placed blocks. The transconductors form the
 # bottom row, and the capacitor block, the bank switches and the two CMFB
 # amplifiers, one stacked on the other, the top row. Channel lines run in
 # the given order, with vss between the signal pairs as a shield.
@@ -103,6 +113,16 @@ UPPER_LINES = ["vdd", "lo", "vcm", "nbias", "pcas", "vss", "cmfb1", "vss", "cmfb
                "n1p", "n1n", "vss"]
 BLOCK_GAP = 8.0
 
+# Both biquads have one floor plan and one set of nets. A's array holds
+# more units, a column and two rows more than B's, within B's outline.
+BIQUADS = {
+    "lavbiq_biquad_b": {"capacitors": CAPACITORS_B, "columns": 11, "array": "lavbiq_capacitors",
+                        "transconductors": BIQUAD_GM, "amplifiers": BIQUAD_CMFB, "banks": BIQUAD_BANKS,
+                        "lower_lines": LOWER_LINES, "upper_lines": UPPER_LINES},
+}
+BIQUADS["lavbiq_biquad_a"] = dict(BIQUADS["lavbiq_biquad_b"], capacitors=CAPACITORS_A, columns=12,
+                                  array="lavbiq_capacitors_a")
+
 
 def mim_capacitance(width, length):
     return MIM_AREA * width * length + MIM_EDGE * (width + length)
@@ -118,17 +138,15 @@ def unit_length(capacitance, count):
     return round((capacitance / count - MIM_EDGE * UNIT_WIDTH) / (MIM_AREA * UNIT_WIDTH + MIM_EDGE), 2)
 
 
-UNITS = {name: (count, unit_length(capacitance, count), first, second)
-         for name, (capacitance, count, first, second) in CAPACITORS.items()}
+def units(capacitors):
+    return {name: (count, unit_length(capacitance, count), first, second)
+            for name, (capacitance, count, first, second) in capacitors.items()}
 
 
-def bank_switch(bank):
-    side = mim_side(CAPACITORS[bank][0])
+def bank_switch(capacitance):
+    side = mim_side(capacitance)
     width = round(2 * side * side / BANK_SWITCH_SCALE, 2)
     return width, BANK_SWITCH_LENGTH, max(2, 2 * math.floor(width / 10.0 + 0.5))
-
-
-BANK_SWITCH = {bank: bank_switch(bank) for bank in ("bank1", "bank2")}
 
 # ======================================================================
 # Technology
@@ -387,7 +405,23 @@ def array_plan(groups, columns):
     for row in range(rows + 2):
         for column in range(columns + 2):
             plan.setdefault((row, column), ("vss", "vss", longest))
+    check_centroids(plan, rows + 2, columns + 2)
     return plan, rows + 2, columns + 2, longest
+
+
+def check_centroids(plan, rows, columns):
+    """Stops the run unless the units of every capacitor, both halves
+    together, have their centroid at the array centre."""
+    positions = collections.defaultdict(list)
+    for (row, column), (top, bottom, _) in plan.items():
+        if top != bottom:
+            positions[frozenset((top, bottom))].append((row, column))
+    for nets, found in positions.items():
+        row = sum(row for row, _ in found) / len(found)
+        column = sum(column for _, column in found) / len(found)
+        if abs(row - (rows - 1) / 2) > 1e-9 or abs(column - (columns - 1) / 2) > 1e-9:
+            raise ValueError(f"capacitor {'-'.join(sorted(nets))}: centroid at row {row:g}, column {column:g}, "
+                             f"not at the centre of {rows} x {columns}")
 
 
 def bus_order(nets, order):
@@ -477,10 +511,9 @@ def pmos_well(cell, device):
     rect(cell, "nwell", area.left - 0.6, tap_bottom - 0.3, area.right + 0.6, device.gate_y + 0.45)
 
 
-def bank_switches(cell, bank, x0, y0, exits=None):
+def bank_switches(cell, switch, x0, y0, exits=None):
     """Returns {net: (metal, x, y)} of the section's ends. With exits, every
     port also runs down on Metal4 to that height, and its end there is given."""
-    switch = BANK_SWITCH[bank]
     columns = [max(active_width(*switch[1:]), active_width(*BANK_CLAMP[1:])),
                max(active_width(*switch[1:]), active_width(*BANK_CLAMP[1:])),
                max(active_width(*BANK_DRIVER_P[1:]), active_width(*BANK_DRIVER_N[1:]))]
@@ -561,12 +594,12 @@ def bank_switches(cell, bank, x0, y0, exits=None):
 def capbank(bank):
     """The bank alone, with its own capacitors as a small unit array."""
     cell = LAYOUT.create_cell("lavbiq_capbank")
-    count, length, *_ = UNITS[bank]
+    count, length, *_ = units(CAPACITORS_B)[bank]
     groups = {bank: (count, length, ("plate_p", "plate_n"), ("plate_n", "plate_p"))}
     order = ["plate_p", "plate_n", "vss"]
     array, trunks = capacitor_array(f"{bank}_alone", groups, max(2, round(math.sqrt(count))), order)
     trunks = {net: x for net, x, _ in reversed(trunks)}
-    ends = bank_switches(cell, bank, 0, 0)
+    ends = bank_switches(cell, bank_switch(CAPACITORS_B[bank][0]), 0, 0)
     array_x = ends["box"][2] + 3.0 + len(order) * TRUNK_PITCH
     place(cell, array, array_x, 0)
 
@@ -585,10 +618,10 @@ def capbank(bank):
     return cell, {net: ends[net] for net in ("vdd", "vss", "p", "n", "lo")}
 
 
-def capacitor_block():
-    """C1, C2, the grounded C1 halves and both banks' capacitors in one array."""
+def capacitor_block(name="lavbiq_capacitors", capacitors=CAPACITORS_B, columns=11):
+    """C1, C2, the grounded halves and both banks' capacitors of a biquad in one array."""
     order = ["vss", "n1p", "n1n", "vss", "outp", "outn", "vss", "plate_p1", "plate_n1", "vss", "plate_p2", "plate_n2"]
-    cell, trunks = capacitor_array("lavbiq_capacitors", UNITS, ARRAY_COLUMNS, order)
+    cell, trunks = capacitor_array(name, units(capacitors), columns, order)
     return cell, [(net, ("metal4", x, y - 0.5)) for net, x, y in trunks]
 
 
@@ -886,7 +919,7 @@ def cmfb():
 
 
 # ======================================================================
-# Biquad B
+# Biquads
 # ======================================================================
 # Transconductors in a row at the bottom, the capacitor block, the bank
 # switches and the CMFB amplifiers above, and a channel of Metal3 lines
@@ -912,38 +945,40 @@ def channel(cell, exits, y0, order):
     return lines
 
 
-def biquad():
-    cell = LAYOUT.create_cell("lavbiq_biquad_b")
+def biquad(name, capacitors, columns, array, transconductors, amplifiers, banks, lower_lines, upper_lines):
+    """A biquad from its capacitor table and the port maps of its blocks."""
+    cell = LAYOUT.create_cell(name)
     gm_cell, gm_ports = gm()
     cmfb_cell, cmfb_ports = cmfb()
-    caps, cap_ports = capacitor_block()
+    caps, cap_ports = capacitor_block(array, capacitors, columns)
 
     # transconductors
     exits, x = [], 0.0
     box = gm_cell.dbbox()
-    for mapping in BIQUAD_GM:
+    for mapping in transconductors:
         dx = x - box.left
         place(cell, gm_cell, dx, -box.bottom)
         exits += [(mapping.get(port, port), px + dx, py - box.bottom) for port, (_, px, py) in gm_ports]
         x += box.width() + BLOCK_GAP
-    lower = channel(cell, exits, box.height() + 3.0, LOWER_LINES)
+    lower = channel(cell, exits, box.height() + 3.0, lower_lines)
 
     # capacitor block, bank switches and CMFB amplifiers
     upper_y = lower[-1][1] + 2.0
-    row_y = upper_y + len(UPPER_LINES) * LINE_PITCH + 3.0
+    row_y = upper_y + len(upper_lines) * LINE_PITCH + 3.0
     box = caps.dbbox()
     place(cell, caps, -box.left, row_y)
     exits = [(net, px - box.left, row_y) for net, (_, px, _) in cap_ports]
     x = box.width() + BLOCK_GAP
-    for bank, mapping in BIQUAD_BANKS.items():
-        ends = bank_switches(cell, bank, x, row_y + 2.0, exits=row_y)
+    for bank, mapping in banks.items():
+        switch = bank_switch(capacitors[bank][0])
+        ends = bank_switches(cell, switch, x, row_y + 2.0, exits=row_y)
         exits += [(mapping.get(net, net), ends[net][1], ends[net][2]) for net in ("vdd", "vss", "p", "n", "lo", "plate_p", "plate_n")]
         x = ends["box"][2] + BLOCK_GAP
     # The first CMFB amplifier is turned over, so that its exits face the
     # channel. The second stands on it turned half round, with its exits
     # running down past the first one's side.
     box = cmfb_cell.dbbox()
-    first, second = BIQUAD_CMFB
+    first, second = amplifiers
     dx, dy = x - box.left, row_y + box.top
     place(cell, cmfb_cell, dx, dy, db.Trans.M0)
     exits += [(first.get(port, port), px + dx, dy - py) for port, (_, px, py) in cmfb_ports]
@@ -953,7 +988,7 @@ def biquad():
     exits += [(second.get(port, port), dx - px, row_y) for port, (_, px, py) in cmfb_ports]
     for _, (_, px, py) in cmfb_ports:
         vwire(cell, "metal4", dx - px, row_y, dy - py, TRUNK_WIDTH)
-    upper = channel(cell, exits, upper_y, UPPER_LINES)
+    upper = channel(cell, exits, upper_y, upper_lines)
 
     # Lines of one net join on a Metal4 trunk left of the rows, in the order
     # of the lines, with a vss trunk between neighbouring groups.
@@ -997,7 +1032,9 @@ def main():
     name = settings.get("cell") or "lavbiq_biquad_b"
     bank = "bank" + str(settings.get("bank") or "1")
     builders = {"lavbiq_capbank": lambda: capbank(bank), "lavbiq_capacitors": capacitor_block,
-                "lavbiq_cmfb": cmfb, "lavbiq_gm": gm, "lavbiq_biquad_b": biquad}
+                "lavbiq_cmfb": cmfb, "lavbiq_gm": gm,
+                "lavbiq_biquad_a": lambda: biquad("lavbiq_biquad_a", **BIQUADS["lavbiq_biquad_a"]),
+                "lavbiq_biquad_b": lambda: biquad("lavbiq_biquad_b", **BIQUADS["lavbiq_biquad_b"])}
     top, ports = builders[name]()
     for net, (metal, x, y) in dict(ports).items():
         label(top, metal, x, y, net)

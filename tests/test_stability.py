@@ -51,6 +51,15 @@ def test_the_netlist_biquad_b_replaces_its_schematic():
     assert text.count("subckt lavbiq_biquad_b_probed") == 1
 
 
+def test_both_netlist_biquads_replace_their_schematics():
+    extracted = (CASES / "extracted_biquad_b.spice").read_text()
+    text = "\n".join(stability.probed_netlist(extracted.replace("lavbiq_biquad_b", "lavbiq_biquad_a") + extracted))
+    assert text.count("subckt lavbiq_biquad_a_probed") == text.count("subckt lavbiq_biquad_b_probed") == 1
+    assert text.count("X3 cmfb1_amp vcm xcmfb1_srcr") == 2
+    assert "vprobe_a2 cmfb2 cmfb2_amp dc 0 ac {probe_v_a2}" in text
+    assert "_amp nbias pcas lavbiq_cmfb" not in text
+
+
 def test_a_line_that_no_amplifier_drives_is_refused():
     text = (CASES / "extracted_biquad_b.spice").read_text().replace("xcmfb2_srcr", "net_9_9")
     with pytest.raises(stability.ProbeError, match="cmfb2"):
