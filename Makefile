@@ -43,7 +43,7 @@ linearity: layout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-DRAWN := lavbiq_biquad_b lavbiq_bias
+DRAWN := lavbiq_biquad_a lavbiq_biquad_b lavbiq_bias
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -59,8 +59,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
-	signoff run signoff/biquad.toml; first=$$?; \
-	signoff run signoff/bias.toml; bias=$$?; [ $$first -ne 0 ] || first=$$bias; \
+	signoff run signoff/biquad_a.toml; first=$$?; \
+	signoff run signoff/biquad.toml || first=1; \
+	signoff run signoff/bias.toml || first=1; \
 	signoff run $(CONFIG); status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	[ $$first -eq 0 ] && exit $$status || exit $$first
