@@ -23,11 +23,12 @@ slow: layout
 	signoff sim $(CONFIG) ac --corner slow --samples 30
 	signoff sim $(CONFIG) model --corner slow
 
-# The datasheet's plots come from these runs and the drawn biquad.
+# The datasheet's plots come from these runs and the drawn layouts.
 plots: typical slow
 	$(PYTHON) -m lavbiq.plots build/signoff build/plots
 	cp build/plots/response.png build/plots/twotone.png build/plots/twotone_lo.png build/plots/cutoff_slow.png doc/
 	klayout -zz -r layout/picture.py -rd gds=build/gds/lavbiq_biquad_b.gds -rd png=doc/biquad_b_layout.png
+	klayout -zz -r layout/picture.py -rd gds=build/gds/lavbiq.gds -rd png=doc/lavbiq_layout.png
 
 # IM3 against tone level at tt, high range, and the dynamic range against
 # the output noise. The datasheet records the last run.
@@ -43,7 +44,7 @@ linearity: layout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-DRAWN := lavbiq_biquad_a lavbiq_biquad_b lavbiq_bias
+DRAWN := lavbiq_biquad_a lavbiq_biquad_b lavbiq_bias lavbiq
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -62,6 +63,7 @@ signoff: layout
 	signoff run signoff/biquad_a.toml; first=$$?; \
 	signoff run signoff/biquad.toml || first=1; \
 	signoff run signoff/bias.toml || first=1; \
+	signoff run signoff/top.toml || first=1; \
 	signoff run $(CONFIG); status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	[ $$first -eq 0 ] && exit $$status || exit $$first

@@ -3,13 +3,17 @@
 # ----------------------------------------------------------------------
 """Replica devices that give Vds and Vdsat of every current-carrying device.
 
-Both biquads are simulated from their extracted netlists, whose devices
-are renumbered, so the bench cannot ask them for Vdsat. Each replica is a kit
+The filter is simulated from the extracted top level, whose devices are
+renumbered, so the bench cannot ask them for Vdsat. Each replica is a kit
 device of the same size whose terminals are driven by ideal copies of the
 real device's node voltages, so it sits at the same operating point and
 loads nothing. The sink and the NMOS cascode of each side are copied as one
 stack from the output down, because the node between them has no name in
 the extracted netlist.
+
+Nets are named as in the schematic (xdut.xb.xgm3.sp). signoff names them as
+the flat extraction does (xdut.xb_xgm3_sp), and the bench's post
+(benches/nets.py) fails the run if one of them is not in the netlist.
 
 Replica xr_BIQUAD_CELL_NAME copies device xm_NAME of transconductor CELL
 in BIQUAD, for example xr_xb_xgm3_tailp.
@@ -27,8 +31,6 @@ BIQUADS = {"xa": "cells/lavbiq_biquad_a.spice", "xb": "cells/lavbiq_biquad_b.spi
 TOP_PORTS = {"xa": {"inp": "inp", "inn": "inn", "outp": "xdut.midp", "outn": "xdut.midn"},
              "xb": {"inp": "xdut.midp", "inn": "xdut.midn", "outp": "outp", "outn": "outn"}}
 BIAS = ("nbias", "pbias", "pcas", "ncas", "vcm")
-# Biquads that the bench simulates extracted, whose inner nets join with _
-EXTRACTED = ("xa", "xb")
 
 SINGLE = ("xm_tailp", "xm_tailn", "xm_inp", "xm_inn", "xm_foldp", "xm_foldn", "xm_foldcp", "xm_foldcn",
           "xm_pcasp", "xm_pcasn")
@@ -77,8 +79,7 @@ def node(biquad, cell, ports, connections, name):
         if net in TOP_PORTS[biquad]:
             return TOP_PORTS[biquad][net]
         return f"xdut.{biquad}.{net}"
-    joint = "_" if biquad in EXTRACTED else "."
-    return f"xdut.{biquad}.{cell}{joint}{name}"
+    return f"xdut.{biquad}.{cell}.{name}"
 
 
 def replicas():

@@ -18,6 +18,12 @@ amplifier's own (named after its instance, such as xcmfb1_cmfbu), while
 the folding sources of the transconductors and the wire capacitance stay
 on the line.
 
+Once the top level is drawn, the netlist holds one flat lavbiq, whose nets
+join the levels with _ (xa_cmfb1, xa_xcmfb1_cmfbu). The four lines are then
+broken in a copy of it, lavbiq_probed, and the deck's names of the
+schematic (xhi.xa.cmfb1, v.xhi.xa.vprobe_a1) are turned into the flat ones
+(xhi.xa_cmfb1, v.xhi.vprobe_a1).
+
 Signoff runs it as a command bench:
 
     python3 benches/stability.py
@@ -81,10 +87,45 @@ def probe(node, tag):
 def probed(lines, letter, amps):
     """A biquad with its two CMFB lines broken, from its schematic or its
     extracted netlist. Returns the lines and the probe tags."""
-    name = BIQUADS[letter][0]
-    tags = {net: f"{letter}{index + 1}" for index, net in enumerate(amps.values())}
-    prefixes = {net: f"{instance}_" for instance, net in amps.items()}
-    out, moved = [], {net: 0 for net in amps.values()}
+    breaks = {net: (f"{letter}{index + 1}", f"{instance}_") for index, (instance, net) in enumerate(amps.items())}
+    return broken(lines, BIQUADS[letter][0], breaks)
+
+
+def top_instances():
+    """Biquad instances of the top schematic: letter -> instance name."""
+    found = {}
+    for line in TOP.read_text().splitlines():
+        words = line.split()
+        for letter, (name, _) in BIQUADS.items():
+            if words and words[0].lower().startswith("x") and words[-1].lower() == name:
+                found[letter] = words[0].lower()
+    if sorted(found) != sorted(BIQUADS):
+        raise ProbeError(f"{TOP.name}: expected one instance of each biquad, found {sorted(found.values())}")
+    return found
+
+
+def probed_flat(lines):
+    """The flat extracted top with the four CMFB lines broken. Returns the
+    lines and the probe tags."""
+    breaks = {}
+    for letter, instance in top_instances().items():
+        for index, (amplifier, net) in enumerate(amplifiers(BIQUADS[letter][1]).items()):
+            breaks[f"{instance}_{net}"] = (f"{letter}{index + 1}", f"{instance}_{amplifier}_")
+    return broken(lines, "lavbiq", breaks)
+
+
+def is_flat(lines):
+    """Whether a lavbiq subcircuit holds its devices directly, as the extraction writes it."""
+    names = {name for name, _ in BIQUADS.values()}
+    return not any(line.split() and line.split()[-1].lower() in names for line in lines)
+
+
+def broken(lines, name, breaks):
+    """The subcircuit NAME with each line of breaks {net: (tag, amplifier net prefix)}
+    broken. Returns the lines and the probe tags."""
+    tags = {net: tag for net, (tag, _) in breaks.items()}
+    prefixes = {net: prefix for net, (_, prefix) in breaks.items()}
+    out, moved = [], {net: 0 for net in breaks}
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -137,8 +178,13 @@ def probed_top():
 
 def probed_netlist(netlist_text):
     """The probed biquads and top, each biquad taken from the given netlist
-    where it is there and from its schematic otherwise."""
+    where it is there and from its schematic otherwise, or the probed flat top
+    where the netlist holds the extracted top level."""
     given = subcircuits(netlist_text)
+    if given.get("lavbiq") and is_flat(given["lavbiq"]):
+        body, tags = probed_flat(given["lavbiq"])
+        head = ".param " + " ".join(f"probe_v_{tag}=0 probe_i_{tag}=0" for tag in tags)
+        return [head, ""] + body
     text, tags = [], []
     for letter, (name, path) in BIQUADS.items():
         lines = given.get(name) or subcircuits(path.read_text()).get(name)
@@ -149,6 +195,19 @@ def probed_netlist(netlist_text):
         tags += found
     head = ".param " + " ".join(f"probe_v_{tag}=0 probe_i_{tag}=0" for tag in tags)
     return [head, ""] + text + probed_top()
+
+
+def flat_names(lines):
+    """The deck's schematic names of nets and probes inside the biquads of
+    lavbiq_probed, as they stand in the flat top."""
+    instances = "|".join(re.escape(words[0]) for words in map(str.split, lines)
+                         if len(words) > 1 and words[0].lower().startswith("x") and words[-1].lower() == "lavbiq_probed")
+    if not instances:
+        raise ProbeError("the deck instantiates no lavbiq_probed")
+    biquads = "|".join(top_instances().values())
+    probes = re.compile(rf"(?<![\w.])((?:v\.)?(?:{instances})\.)(?:{biquads})\.(vprobe_)", re.I)
+    nets = re.compile(rf"(?<![\w.])((?:{instances})\.)({biquads})\.", re.I)
+    return [nets.sub(r"\1\2_", probes.sub(r"\1\2", line)) for line in lines]
 
 
 def deck_body():
@@ -175,13 +234,18 @@ def main():
         print(f"stability: {missing.args[0]} is not set; signoff runs this bench", file=sys.stderr)
         return 2
     try:
-        probed_lines = probed_netlist(netlist.read_text())
+        text = netlist.read_text()
+        probed_lines = probed_netlist(text)
+        body = deck_body()
+        top = subcircuits(text).get("lavbiq")
+        if top and is_flat(top):
+            body = flat_names(body)
     except (OSError, ProbeError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
     (folder / "probed.spice").write_text("\n".join(probed_lines) + "\n")
     deck = ["Lavbiq common-mode loop stability, probed netlist",
-            f".include {header}", f".include {netlist}", ".include probed.spice", *deck_body()]
+            f".include {header}", f".include {netlist}", ".include probed.spice", *body]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
 
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)

@@ -40,7 +40,7 @@ cldn  outn vss 2p
 * Headroom replicas
 * ----------------------------------------------------------------------
 * Each device of each transconductor has a replica at its operating point,
-* because the extracted biquads cannot be asked for Vdsat by name.
+* because the extracted top level cannot be asked for Vdsat by name.
 .include twotone_headroom.inc
 
 .control

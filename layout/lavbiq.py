@@ -3,6 +3,7 @@
 # ======================================================================
 
 import collections
+import functools
 import math
 import os
 
@@ -793,6 +794,8 @@ def exits_up(cell, ports):
 GM_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "cmfb", "nbias", "pbias", "pcas", "ncas")
 
 
+# Both biquads of the top place the one cell.
+@functools.cache
 def gm():
     cell = LAYOUT.create_cell("lavbiq_gm")
     wiring = Channels(cell)
@@ -888,6 +891,7 @@ def sensing_chains(cell, x0, y0):
     return {chain: ((found[0][0], found[0][1]), (found[-1][0], found[-1][1])) for chain, found in heads.items()}
 
 
+@functools.cache
 def cmfb():
     cell = LAYOUT.create_cell("lavbiq_cmfb")
     wiring = Channels(cell)
@@ -956,6 +960,8 @@ def cmfb():
 # and the two halves are joined left of everything.
 
 BIQUAD_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "lo", "nbias", "pbias", "pcas", "ncas", "vcm")
+# Each drawn biquad's channel lines as (net, y, left end, right end), by channel
+CHANNEL_LINES = {}
 
 
 def channel(cell, exits, y0, order):
@@ -1042,6 +1048,8 @@ def biquad(name, capacitors, columns, array, transconductors, amplifiers, banks,
     for net in BIQUAD_PORTS:
         _, y, end = max((line for line in lines if line[0] == net), key=lambda line: line[2])
         ports[net] = ("metal3", end - 0.5, y)
+    CHANNEL_LINES[name] = {side: [(net, y, start.get(net, 0.0), max(end, start.get(net, 0.0) + 1.0))
+                                  for net, y, end in found] for side, found in (("lower", lower), ("upper", upper))}
     return cell, ports
 
 
@@ -1171,6 +1179,124 @@ def bias():
 
 
 # ======================================================================
+# Filter
+# ======================================================================
+# The bias, biquad A and biquad B stand in a row. The biquads have one
+# floor plan, so each channel line of A meets B's line of the same net at
+# the same height, and the shared nets run straight across the corridor
+# between them. The bias stands left of A above A's channel lines, which
+# run on under it to its trunks. The corridor also takes lo, vcm and the
+# supply rails up to the pins on the top edge. The inputs run under the
+# bias to the left edge and the outputs leave B on the right, each pair
+# between its own vss shields.
+
+FILTER_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "lo", "vcm")
+
+# Channel positions (LOWER_LINES, UPPER_LINES) carried across the corridor:
+# the vss shields below and above the pair from A to B, then the bias
+# lines and supplies, from the last lower vss to the first upper one.
+ACROSS = {"lower": [0, 9, 13, 14, 15, 16, 17, 18], "upper": [0, 1, 2, 3, 4, 5]}
+# From A's outputs to B's inputs, positions in the lower channel
+MIDDLE = [(7, 1), (8, 2)]
+# Each pin pair with its shields, positions in the lower channel of A and
+# in the upper channel of B
+INPUTS = [0, 1, 2, 3]
+OUTPUTS = [15, 16, 17, 18]
+# The bias's ports and A's lines that they land on
+BIAS_LANDINGS = {"nbias": ("lower", 14), "pbias": ("lower", 15), "pcas": ("lower", 16), "ncas": ("lower", 17),
+                 "vdd": ("lower", 18), "vcm": ("upper", 2), "vss": ("upper", 5)}
+RAIL_WIDTH = 4.0
+CORRIDOR = 26.0             # from A to B
+GAP_ABOVE_LINES = 4.0       # from the highest line under the bias to the bias
+
+
+def filter_top():
+    cell = LAYOUT.create_cell("lavbiq")
+    first, _ = biquad("lavbiq_biquad_a", **BIQUADS["lavbiq_biquad_a"])
+    second, _ = biquad("lavbiq_biquad_b", **BIQUADS["lavbiq_biquad_b"])
+    core, core_ports = bias()
+    lines_a, lines_b = CHANNEL_LINES["lavbiq_biquad_a"], CHANNEL_LINES["lavbiq_biquad_b"]
+    if any([line[:2] for line in lines_a[side]] != [line[:2] for line in lines_b[side]] for side in lines_a):
+        raise ValueError("the biquads' channel lines differ, so they cannot be joined straight across")
+    carried = {lines_a[side][k][0] for side, positions in ACROSS.items() for k in positions}
+    pairs = [(lines_a["lower"][output][0], lines_b["lower"][middle][0]) for output, middle in MIDDLE]
+    if not carried <= {"vss", "vdd", "lo", *BIAS_PORTS} or pairs != [("outp", "inp"), ("outn", "inn")]:
+        raise ValueError("the carried lines are not the shared nets and the pair from A to B")
+
+    # placement
+    box_a, box_b, box_core = first.dbbox(), second.dbbox(), core.dbbox()
+    under = max(lines_a[side][k][1] for side, k in BIAS_LANDINGS.values())
+    core_x, core_y = -box_core.left, under + GAP_ABOVE_LINES - box_core.bottom
+    place(cell, core, core_x, core_y)
+    ax = core_x + box_core.right + BLOCK_GAP - box_a.left
+    place(cell, first, ax, 0)
+    right_a = ax + box_a.right
+    bx = right_a + CORRIDOR - box_b.left
+    place(cell, second, bx, 0)
+    right, top = bx + box_b.right, max(box_a.top, box_b.top, core_y + box_core.top)
+
+    # shared lines
+    for side, positions in ACROSS.items():
+        for k in positions:
+            _, y, _, end = lines_a[side][k]
+            hwire(cell, "metal3", ax + end - 0.5, bx + lines_b[side][k][2] + 0.5, y, 0.6)
+
+    # A's outputs to B's inputs, a pair stepping down in the corridor
+    step_x = (right_a + bx + box_b.left) / 2 - LINE_PITCH / 2
+    for (output, middle), x in zip(MIDDLE, (step_x, step_x + LINE_PITCH)):
+        _, high, _, end = lines_a["lower"][output]
+        _, low, start, _ = lines_b["lower"][middle]
+        hwire(cell, "metal3", ax + end - 0.5, x + 0.3, high, 0.6)
+        vwire(cell, "metal3", x, low - 0.3, high + 0.3, 0.6)
+        hwire(cell, "metal3", x - 0.3, bx + start + 0.5, low, 0.6)
+
+    # inputs and outputs to the edges
+    ports = {}
+    for k in INPUTS:
+        net, y, start, _ = lines_a["lower"][k]
+        hwire(cell, "metal3", 0, ax + start + 0.5, y, 0.6)
+        if net != "vss":
+            ports[net] = ("metal3", 0.5, y)
+    for k in OUTPUTS:
+        net, y, _, end = lines_b["upper"][k]
+        hwire(cell, "metal3", bx + end - 0.5, right, y, 0.6)
+        if net != "vss":
+            ports[net] = ("metal3", right - 0.5, y)
+
+    # A's lines on under the bias, and its trunks down onto them
+    for net, (metal, x, y) in core_ports:
+        _, line_y, start, _ = lines_a[BIAS_LANDINGS[net][0]][BIAS_LANDINGS[net][1]]
+        hwire(cell, "metal3", core_x + x - TRUNK_WIDTH / 2, ax + start + 0.5, line_y, 0.6)
+        vwire(cell, "metal4", core_x + x, line_y - 0.3, core_y + y, TRUNK_WIDTH)
+        via(cell, "metal3", "metal4", core_x + x - TRUNK_WIDTH / 2, line_y - 0.3, core_x + x + TRUNK_WIDTH / 2, line_y + 0.3)
+
+    # lo and vcm up the corridor
+    x = right_a + 3.0
+    for net in ("lo", "vcm"):
+        line_y = next(y for one, y, _, _ in lines_a["upper"] if one == net)
+        vwire(cell, "metal4", x, line_y - 0.3, top, TRUNK_WIDTH)
+        via(cell, "metal3", "metal4", x - TRUNK_WIDTH / 2, line_y - 0.3, x + TRUNK_WIDTH / 2, line_y + 0.3)
+        ports[net] = ("metal4", x, top - 0.5)
+        x += TRUNK_PITCH
+
+    # supply rails on Metal5, each landing on every carried line of its net
+    # above the pair
+    x += 2.0 + RAIL_WIDTH / 2
+    for net in ("vss", "vdd"):
+        ys = [lines_a[side][k][1] for side, positions in ACROSS.items() for k in positions
+              if lines_a[side][k][0] == net and lines_a[side][k][1] > lines_a["lower"][MIDDLE[-1][0]][1]]
+        vwire(cell, "metal5", x, min(ys) - 0.3, top, RAIL_WIDTH)
+        for y in ys:
+            stack(cell, "metal3", "metal5", x - RAIL_WIDTH / 2, y - 0.3, x + RAIL_WIDTH / 2, y + 0.3)
+        ports[net] = ("metal5", x, top - 0.5)
+        x += RAIL_WIDTH + 2.0
+    if x - RAIL_WIDTH / 2 > bx + box_b.left - 1.0:
+        raise ValueError("the corridor is too narrow for its lines and rails")
+
+    return cell, [(net, ports[net]) for net in FILTER_PORTS]
+
+
+# ======================================================================
 # Output
 # ======================================================================
 
@@ -1188,7 +1314,8 @@ def main():
     builders = {"lavbiq_capbank": lambda: capbank(bank), "lavbiq_capacitors": capacitor_block,
                 "lavbiq_cmfb": cmfb, "lavbiq_gm": gm, "lavbiq_bias": bias,
                 "lavbiq_biquad_a": lambda: biquad("lavbiq_biquad_a", **BIQUADS["lavbiq_biquad_a"]),
-                "lavbiq_biquad_b": lambda: biquad("lavbiq_biquad_b", **BIQUADS["lavbiq_biquad_b"])}
+                "lavbiq_biquad_b": lambda: biquad("lavbiq_biquad_b", **BIQUADS["lavbiq_biquad_b"]),
+                "lavbiq": filter_top}
     top, ports = builders[name]()
     for net, (metal, x, y) in dict(ports).items():
         label(top, metal, x, y, net)

@@ -39,12 +39,12 @@ def test_replicas_copy_the_sizes_of_the_cell():
     assert lines["xr_xa_xgm2_foldp"].endswith(devices["xm_foldp"][5])
 
 
-def test_inner_nets_of_the_drawn_biquads_use_extracted_names():
+def test_inner_nets_use_schematic_names():
     ports, _ = headroom.devices()
     connections = headroom.cells("xb")["xgm3"]
-    assert headroom.node("xb", "xgm3", ports, connections, "sp") == "xdut.xb.xgm3_sp"
-    assert headroom.node("xa", "xgm3", ports, headroom.cells("xa")["xgm3"], "sp") == "xdut.xa.xgm3_sp"
-    assert headroom.node("xa", "xgm2", ports, headroom.cells("xa")["xgm2"], "foldn") == "xdut.xa.xgm2_foldn"
+    assert headroom.node("xb", "xgm3", ports, connections, "sp") == "xdut.xb.xgm3.sp"
+    assert headroom.node("xa", "xgm3", ports, headroom.cells("xa")["xgm3"], "sp") == "xdut.xa.xgm3.sp"
+    assert headroom.node("xa", "xgm2", ports, headroom.cells("xa")["xgm2"], "foldn") == "xdut.xa.xgm2.foldn"
     assert headroom.node("xa", "xgm2", ports, headroom.cells("xa")["xgm2"], "cmfb") == "xdut.xa.cmfb1"
     assert headroom.node("xb", "xgm3", ports, connections, "inp") == "xdut.xb.n1p"
     assert headroom.node("xb", "xgm1", ports, headroom.cells("xb")["xgm1"], "inp") == "xdut.midp"
