@@ -1264,7 +1264,7 @@ def filter_top():
             ports[net] = ("metal3", right - 0.5, y)
 
     # A's lines on under the bias, and its trunks down onto them
-    for net, (metal, x, y) in core_ports:
+    for net, (_, x, y) in core_ports:
         _, line_y, start, _ = lines_a[BIAS_LANDINGS[net][0]][BIAS_LANDINGS[net][1]]
         hwire(cell, "metal3", core_x + x - TRUNK_WIDTH / 2, ax + start + 0.5, line_y, 0.6)
         vwire(cell, "metal4", core_x + x, line_y - 0.3, core_y + y, TRUNK_WIDTH)
