@@ -23,10 +23,13 @@ slow: layout
 	signoff sim $(CONFIG) ac --corner slow --samples 30
 	signoff sim $(CONFIG) model --corner slow
 
-# The datasheet's plots come from these runs and the drawn layouts.
-plots: typical slow
+# The datasheet's plots come from these runs and the drawn layouts. The
+# linearity sweep runs first, because typical reruns the two-tone bench in
+# the same run folder.
+plots: linearity typical slow
 	$(PYTHON) -m lavbiq.plots build/signoff build/plots
-	cp build/plots/response.png build/plots/twotone.png build/plots/twotone_lo.png build/plots/cutoff_slow.png doc/
+	cp build/plots/response.png build/plots/twotone.png build/plots/twotone_lo.png build/plots/cutoff_slow.png \
+	   build/plots/linearity.png doc/
 	klayout -zz -r layout/picture.py -rd gds=build/gds/lavbiq_biquad_b.gds -rd png=doc/biquad_b_layout.png
 	klayout -zz -r layout/picture.py -rd gds=build/gds/lavbiq.gds -rd png=doc/lavbiq_layout.png
 
