@@ -29,7 +29,7 @@ Each failure below was met while the transconductor was folded, the corners were
 
 11. **Cutoff 3 % low and ratio 0.504 with biquad B extracted.** The drawn wiring adds 3.0 % to C1 and 2.4 % to C2 of biquad B (extraction). The capacitors of both biquads were tuned again from section fits with B extracted, by changing the square devices of the schematics and the targets of the layout's unit arrays together.
 
-12. **Bench traps.** signoff does not rename probes for an extracted block, and inner nets there join the levels with ``_`` (``xdut.xb.xgm3_sp``). The node between sink and cascode has no name in the extraction, and devices are renumbered, so the two-tone bench copies each device as a replica driven by the node voltages it sees, the sink and cascode as one stack. ngspice numbers its plots across analyses, so figures of the block benches are printed in the plot that made them.
+12. **Bench traps.** Inner nets of an extracted block join the levels with ``_`` (``xdut.xb.xgm3_sp``), and signoff renames a deck's probes into that form only for a block that the deck instantiates itself. The node between sink and cascode has no name in the extraction, and devices are renumbered, so the two-tone bench copies each device as a replica driven by the node voltages it sees, the sink and cascode as one stack. ngspice numbers its plots across analyses, so figures of the block benches are printed in the plot that made them.
 
 2. First transistor cut
 =======================
@@ -122,13 +122,31 @@ Each item below was met while the model and its bench were built. Figures are fr
 
 9. **Model bench close to its time-out.** In the CI run of revision 4d89edd the bench took 54 to 91 CPU minutes a corner (91 at ``slow_cold``, 89 at ``fast``) and close to its time-out of 60 minutes of wall time, because every Monte Carlo deck found three operating points, each a 40 us transient from zero (72 s each at tt, run by hand). The bench now first finds the operating point of one nominal bias group at the corner in both ranges, by the same transient, and hands it to every Monte Carlo deck as a nodeset of every node of every group. The two ranges became two decks with one header, whose netlists differ only in ``vlo``, so they draw the same samples, and Newton converges from the nodesets in about 12 s. At ``fast_hot`` Newton fails and the transient follows, about 20 s in all. Against the former decks, the same seeds gave offsets within 4.6 uV and responses within 1e-5 at all five corners (biquad B extracted, decks 0 and 19 run by hand on the headers and netlists of the CI run of 4d89edd). One set of nodesets for both ranges was tried first, but Newton failed at ``fast`` in the low range and the transient that followed stopped on a time step too small. The bench now takes 25.8 CPU minutes at tt (``signoff sim`` of the model bench at tt, same figures as before to the printed digit) and 33.9 to 42.4 a corner in the CI run of d95c6f6, where 30 of the 40 decks at ``fast_hot`` fell back to the transient, and prints how many decks fell back to the transient (``transient_op_decks``).
 
-5. Open points
+5. Whole filter drawn
+=====================
+
+Each item below was met while biquad A, the bias and the top were drawn and every whole-filter bench moved to the extracted top. Figures are extracted, from ``signoff sim`` of the bench named at the corner named (capacitance only).
+
+1. **Biquad A's pole 5 % low and Q 2.5 % high once extracted.** With the sizes tuned against its estimated wire loads, the drawn A fitted 182.76 kHz and Q 0.5547 (tt, section fit from the filter's input pins to ``midp - midn``, B extracted). The estimates were 160 and 106 fF a side, while the extraction found about 300 fF a side to ground at both nodes and 298 fF (n1) and 272 fF (output) across each pair. Two tuning passes from the section fits, with the lossy biquad equations, lowered C1 by 2.8 %, C2 by 10.1 %, bank 1 by 2.1 % and bank 2 by 3.4 %. A then fitted 192.40 kHz and Q 0.5411, with the low range at 96.198 kHz (ratio 0.49999).
+
+2. **Butterworth deviation up from 0.03 to 0.08 dB at tt, and to 0.26 dB at fast, with both sections on target.** The extracted source nodes of each transconductor carry 17 fF across the degeneration resistor and about 72 fF to ground a side, which moves the excess-phase cancellation of section 1, item 5. The cancellation capacitors were swept on the filter with both biquads extracted and the capacitor arrays left as tuned (``ac``, ``--samples 0``). The high-range deviation was 0.14 dB at tt and 0.33 dB at ``fast`` with 25 fF a side, 0.021 and 0.20 dB with 50 fF, and 0.066 and 0.125 dB with 65 fF. At 50 fF it rose at the hot and cold corners (0.17 dB at ``slow``, 0.13 dB at ``slow_cold``, 0.15 dB at ``fast_hot``, against 0.11, 0.06 and 0.08 dB with 37.5 fF), and 65 fF was not run there. A larger capacitor moves the pole and Q of both sections, so it would need both capacitor arrays tuned and drawn again. The 37.5 fF capacitors were kept, because every corner holds the project's row of 0.5 dB with 0.24 dB to spare, and the retune is an open point (section 6).
+
+3. **Start-up probes lost in the extracted bias.** The extraction renumbers devices, so the ``startup`` bench could no longer read the currents of the core device, the kick device and the last pull-up by name. Each is now copied in the bench and driven at its original's node voltages, and the copy of the core device gave the real device's current to the printed digit at tt (schematic, 2.4067090 uA).
+
+4. **A missing probe net read 0 V without an error.** A copied device whose control net does not exist in the netlist sits at 0 V through ``rshunt``, so a renamed net would have turned a headroom figure into a wrong number silently. ``benches/nets.py`` now runs after the two-tone and start-up benches and fails the run when a deck names a net that the netlist lacks.
+
+5. **A to B pair 367 um long in the first floor plan.** With the bias between the biquads, ``midp`` and ``midn`` moved A's section to 192.03 kHz and Q 0.5421. The bias now stands left of A, the pair runs 181 um, and A fits 192.35 kHz and Q 0.5412 on the extracted top. B fits 192.44 kHz and Q 1.3054, within one unit step of the arrays, so the capacitors were not tuned again.
+
+6. **The start-up fault does not leave the bias dead.** The planted fault gates the kick device from ``run``. The core starts during the ramp and, once ``run`` rises, the kick holds the mirror gate low, so the core runs away (49.7 uA at tt, vcm 1.17 V) and the common mode never settles. The ``startup`` row fails all the same, and the patch says so.
+
+6. Open points
 ==============
 
 - The bank switches are close to their threshold at ``slow_cold`` when a plate swings 95 mV below vcm (section 3). The low-range IM3 there is -48.7 dBc (schematic, ``signoff sim`` by hand), against -59.0 dBc at tt with biquad B extracted in CI, and it is run only outside CI.
 - vcm runs from 0.446 V (``fast``) to 0.559 V (``slow``), 0.504 V at tt, and from 0.43 to 0.59 V at the crossings (schematic, ``benches/cells/bias.sp`` through ``signoff sim``). The headroom left at 1.08 V and 85 C is 24 to 55 mV in each stack (extracted, CI run), so a larger signal or a lower supply has little room.
 - The folding margin is lowest when cold (12 mV at ``slow_cold``), because the ``pcas`` drop follows the bias current, which is lowest there.
-- The headroom and stability figures of biquad B rest on its extracted node names (``benches/headroom.py``, ``benches/stability.py``). ``signoff sim --schematic`` cannot run the two-tone bench, because those names do not exist in the schematic.
+- The headroom, start-up and stability benches probe the extracted top through the names of its inner nets (``benches/headroom.py``, ``benches/startup.sp``, ``benches/stability.py``), and ``benches/nets.py`` fails a run that names a net the netlist lacks.
+- The excess-phase cancellation of the transconductor was set on the schematic. On the extracted filter the Butterworth deviation reaches 0.26 dB at ``fast`` (section 5, item 2), and larger cancellation capacitors with both arrays tuned again may lower it.
 - The model's IM3 grid is simulated on nominal biquads at each corner, so mismatch moves a sample's IM3 only through its Q and pole frequency. The model's IM3 spread is therefore narrower than the filter's would be. The yield's IM3 limit of -40 dBc lies about 19 dB from the model's median at ``slow``, so this does not move the yield there, but the model's IM3 figures are not a mismatch result.
 - The model reads each sample's offset at its operating point, not after its own start-up (section 4, item 3).
 - The model's low-range cutoff is 1.1 % low at ``slow_cold`` (section 4, item 7), so its ratio there is pessimistic.
