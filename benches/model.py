@@ -6,13 +6,14 @@
 Signoff runs it once a corner as ``python3 benches/model.py`` with
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_SEED set. It runs
 the plain decks benches/model_*.sp in a pool of single-thread ngspice
-workers, one folder a deck, the nominal operating points first, because
-they become the nodesets of the Monte Carlo decks. It writes the sample
-files that the model reads,
-runs ``python3 -m lavbiq.model`` on them and prints its figures with the
-bench's own CPU time. It exits non-zero when any simulation or fit fails.
+workers, one folder a deck. The nominal group's start-up state and its DC
+operating point come first, because that operating point becomes the
+nodesets of the Monte Carlo decks. It writes the sample files that the
+model reads, runs ``python3 -m lavbiq.model`` on them and prints its
+figures with the bench's own CPU time. It exits non-zero when any
+simulation or fit fails.
 
-LAVBIQ_MODEL_SAMPLES (default 200, a multiple of 10) and LAVBIQ_MODEL_WORKERS
+LAVBIQ_MODEL_SAMPLES (default 200, even) and LAVBIQ_MODEL_WORKERS
 (default 2) serve the long run of ``make yield``.
 """
 
@@ -32,11 +33,21 @@ sys.path.insert(0, str(ROOT))
 from lavbiq.fit import fit_biquad                                    # noqa: E402
 from lavbiq.measure import MeasurementError, cutoff, read_columns, section, tone_phasors   # noqa: E402
 
-GROUPS_PER_DECK = 5
 MEMBERS = ("a", "b")
 GRID_ROWS = 3
-GRID_TONES = ((85e3, 90e3), (95e3, 100e3), (105e3, 110e3))
-GRID_WINDOW = (50e-6, 250e-6)
+GRID_TONES = ((90e3, 95e3), (100e3, 105e3))
+GRID_WINDOW = (30e-6, 230e-6)
+# Sections are fitted to where they fall 10 dB. Cascaded, such fits of the
+# two biquads in the filter gave its cutoff within 0.03 % and its range
+# ratio within 0.04 % at the five corners, against 0.21 % and 0.42 % for
+# fits to 20 dB (the filter's own sections, nominal).
+FIT_FLOOR_DB = 10
+
+# Levels above the blocks that signoff hands over, with the levels that
+# each instantiates
+LEVELS = {"lavbiq_biquad_a": (), "lavbiq": ("lavbiq_biquad_a",)}
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+
 # print and meas lines; meas adds its window after the value
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(\s|$)")
 
@@ -74,16 +85,29 @@ def mismatch_header(text, seed):
     return "\n".join(lines) + "\n"
 
 
-def prepare(folder, deck, header, netlist, nodesets=None):
+def schematic_levels(netlist_text, cell):
+    """Schematic files that a deck of cell needs beside the netlist, lowest level first.
+
+    A level that the netlist defines is taken from the netlist, and so are
+    the levels below it.
+    """
+    if cell in {name.lower() for name in SUBCKT.findall(netlist_text)}:
+        return []
+    if cell not in LEVELS:
+        raise BenchError(f"the netlist does not define {cell}, and it has no schematic level above the blocks")
+    files = []
+    for level in LEVELS[cell]:
+        files += [path for path in schematic_levels(netlist_text, level) if path not in files]
+    return files + [ROOT / "cells" / f"{cell}.spice"]
+
+
+def prepare(folder, deck, header, netlist, levels=(), nodesets=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
     (folder / "model_group.spice").write_text((ROOT / "benches/model_group.spice").read_text())
     if nodesets is not None:
         (folder / "nodeset.spice").write_text(nodesets)
-    (folder / "netlist.spice").write_text(
-        f".include {netlist}\n"
-        f".include {ROOT / 'cells/lavbiq_biquad_a.spice'}\n"
-        f".include {ROOT / 'cells/lavbiq.spice'}\n")
+    (folder / "netlist.spice").write_text("".join(f".include {path}\n" for path in [netlist, *levels]))
     (folder / "run.sp").write_text((ROOT / "benches" / deck).read_text())
     return folder
 
@@ -126,16 +150,26 @@ def operating_point(path):
     return dict(zip(names, values))
 
 
-def nodesets(point, groups=GROUPS_PER_DECK):
+def nodesets(point, groups=1, whole=False):
     """Nodeset lines that repeat group x0's node voltages on groups x0 to x(groups-1).
 
     Internal nodes of compact models (names with '#') and branch currents
-    are left out, because a nodeset cannot name them.
+    are always left out, because a nodeset cannot name them. Unless whole
+    is set, so are the nodes inside kit devices (the cap_cmim series node
+    '1', the rppd thermal node 'dt'), the extraction's unlabelled nets
+    ('net_...') and the range banks, whose state differs between the
+    ranges. ngspice checks every nodeset against every node at each Newton
+    step from a nodeset, so the full set cost about 1 s a step on ten
+    biquads.
     """
     lines = []
     for name, value in point.items():
-        if name.startswith("v(x0.") and "#" not in name:
-            node = name[len("v(x0."):-1]
+        if not name.startswith("v(x0.") or "#" in name:
+            continue
+        node = name[len("v(x0."):-1]
+        parts = node.split(".")
+        inner = parts[-1] in ("1", "dt") or any(part.startswith(("net_", "xbank")) for part in parts)
+        if whole or not inner:
             lines += [f".nodeset v(x{group}.{node})={value:.6g}" for group in range(groups)]
     if not lines:
         raise MeasurementError("the nominal operating point has no node of group x0")
@@ -163,24 +197,27 @@ def alive(name, *gains):
             raise BenchError(f"{name}: DC gain {gain:.4g}, so its bias did not start at the operating point")
 
 
-def monte_carlo_rows(folder_high, log_high, folder_low, deck_index):
-    values = printed(log_high, folder_high)
-    count = GROUPS_PER_DECK * len(MEMBERS)
-    frequency_hi, high = responses(folder_high / "ac_hi.txt", count)
-    frequency_lo, low = responses(folder_low / "ac_lo.txt", count)
+def monte_carlo_rows(folder, log, group):
+    """Rows of the two members of one deck's group, both ranges and the offset."""
+    values = printed(log, folder)
+    frequency_hi, high = responses(folder / "ac_hi.txt", len(MEMBERS))
+    frequency_lo, low = responses(folder / "ac_lo.txt", len(MEMBERS))
     rows = []
-    for group in range(GROUPS_PER_DECK):
-        for member_index, member in enumerate(MEMBERS):
-            index = group * len(MEMBERS) + member_index
-            name = f"vos_{group}{member}"
-            if name not in values:
-                raise BenchError(f"{folder_high.name}: the deck printed no {name}")
-            k_hi, f0_hi, q_hi = section(frequency_hi, 1, high[index])
-            k_lo, f0_lo, q_lo = section(frequency_lo, 1, low[index])
-            alive(f"{folder_high.name} and {folder_low.name}, group {group}{member}", k_hi, k_lo)
-            rows.append((deck_index * GROUPS_PER_DECK + group, member_index,
-                         k_hi, f0_hi, q_hi, k_lo, f0_lo, q_lo, values[name]))
+    for index, member in enumerate(MEMBERS):
+        name = f"vos_{member}"
+        if name not in values:
+            raise BenchError(f"{folder.name}: the deck printed no {name}")
+        k_hi, f0_hi, q_hi = section(frequency_hi, 1, high[index], FIT_FLOOR_DB)
+        k_lo, f0_lo, q_lo = section(frequency_lo, 1, low[index], FIT_FLOOR_DB)
+        alive(f"{folder.name}, member {member}", k_hi, k_lo)
+        rows.append((group, index, k_hi, f0_hi, q_hi, k_lo, f0_lo, q_lo, values[name]))
     return rows
+
+
+def fallbacks(log):
+    """(gmin or source stepping, transient) when Newton from the nodesets failed."""
+    text = log.lower()
+    return "gmin stepping" in text or "source stepping" in text, "transient op finished" in text
 
 
 # ----------------------------------------------------------------------
@@ -208,7 +245,7 @@ def grid_rows(folder):
     data = read_columns(folder / "grid_tran.txt", 2 * 2 * GRID_ROWS * len(GRID_TONES))
     time_axis = data[:, 0]
     for row in range(GRID_ROWS):
-        gain, f0, quality = section(frequency, 1, fits[row])
+        gain, f0, quality = section(frequency, 1, fits[row], FIT_FLOOR_DB)
         alive(f"{folder.name}, row {row}", gain)
         for column, (low, high) in enumerate(GRID_TONES):
             pair = 2 * (row * len(GRID_TONES) + column)
@@ -257,9 +294,9 @@ def main():
         return 2
     samples = int(os.environ.get("LAVBIQ_MODEL_SAMPLES", "200"))
     workers = int(os.environ.get("LAVBIQ_MODEL_WORKERS", "2"))
-    per_deck = GROUPS_PER_DECK * len(MEMBERS)
-    if samples < 2 * per_deck or samples % per_deck:
-        print(f"model: LAVBIQ_MODEL_SAMPLES must be a multiple of {per_deck}, at least {2 * per_deck}", file=sys.stderr)
+    per_deck = len(MEMBERS)
+    if samples < 20 * per_deck or samples % per_deck:
+        print(f"model: LAVBIQ_MODEL_SAMPLES must be a multiple of {per_deck}, at least {20 * per_deck}", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     given = SEED.search(header)
@@ -271,32 +308,34 @@ def main():
     seeds = [1000 * base_seed + index + 1 for index in range(decks)]
 
     try:
-        jobs = {("seed", 0): prepare(folder / "seed", "model_seed.sp", header, netlist)}
-        jobs[("startup", 0)] = prepare(folder / "startup", "model_startup.sp", mismatch_header(header, seeds[0]), netlist)
-        for name in ("twotone", "noise", "filter"):
-            jobs[(name, 0)] = prepare(folder / name, f"model_{name}.sp", header, netlist)
+        netlist_text = netlist.read_text()
+        jobs = {"seed": prepare(folder / "seed", "model_seed.sp", header, netlist),
+                "twotone": prepare(folder / "twotone", "model_twotone.sp", header, netlist,
+                                   schematic_levels(netlist_text, "lavbiq_biquad_a")),
+                "filter": prepare(folder / "filter", "model_filter.sp", header, netlist,
+                                  schematic_levels(netlist_text, "lavbiq")),
+                "noise": prepare(folder / "noise", "model_noise.sp", header, netlist),
+                "startup": prepare(folder / "startup", "model_startup.sp", mismatch_header(header, seeds[0]), netlist)}
         logs = {}
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            # the seed first, the grid (longest) beside it
-            running = {key: pool.submit(simulate, jobs[key]) for key in (("seed", 0), ("twotone", 0))}
-            logs[("seed", 0)] = running.pop(("seed", 0)).result()
-            seed_sets = {span: nodesets(operating_point(jobs[("seed", 0)] / f"seed_{span}.raw"))
-                         for span in ("high", "low")}
+            # the start-up state first, the grid (longest) beside it
+            running = {key: pool.submit(simulate, jobs[key]) for key in jobs}
+            logs["seed"] = running.pop("seed").result()
+            jobs["nominal"] = prepare(folder / "nominal", "model_nominal.sp", header, netlist,
+                                      nodesets=nodesets(operating_point(jobs["seed"] / "seed.raw"), whole=True))
+            logs["nominal"] = pool.submit(simulate, jobs["nominal"]).result()
+            start = nodesets(operating_point(jobs["nominal"] / "nominal.raw"))
             for index, seed in enumerate(seeds):
-                drawn = mismatch_header(header, seed)
-                for span in ("high", "low"):
-                    jobs[(f"mc_{span}", index)] = prepare(folder / f"mc{index:03d}_{span}", f"model_mc_{span}.sp",
-                                                         drawn, netlist, seed_sets[span])
-            for key in jobs:
-                if key not in logs and key not in running:
-                    running[key] = pool.submit(simulate, jobs[key])
+                jobs[("mc", index)] = prepare(folder / f"mc{index:03d}", "model_mc.sp", mismatch_header(header, seed),
+                                              netlist, nodesets=start)
+                running[("mc", index)] = pool.submit(simulate, jobs[("mc", index)])
             for key, future in running.items():
                 logs[key] = future.result()
 
         rows = []
         for index in range(decks):
-            rows += monte_carlo_rows(jobs[("mc_high", index)], logs[("mc_high", index)], jobs[("mc_low", index)], index)
-        startup = printed(logs[("startup", 0)], jobs[("startup", 0)])
+            rows += monte_carlo_rows(jobs[("mc", index)], logs[("mc", index)], index)
+        startup = printed(logs["startup"], jobs["startup"])
         if not {"started_0a", "started_0b"} <= startup.keys():
             raise BenchError("startup: the deck printed no settled offset")
         # the first two samples, as their deck's operating point gave them
@@ -304,16 +343,17 @@ def main():
         if startup_error > 100e-6:
             raise BenchError(f"startup: offsets {startup_error * 1e6:.1f} uV from the operating point's, "
                              "so the operating point is not the state that the filter starts into")
-        grid = grid_rows(jobs[("twotone", 0)])
-        noise = noise_rows(jobs[("noise", 0)])
-        transistor_hi, transistor_lo = filter_cutoffs(jobs[("filter", 0)])
+        grid = grid_rows(jobs["twotone"])
+        noise = noise_rows(jobs["noise"])
+        transistor_hi, transistor_lo = filter_cutoffs(jobs["filter"])
         transistor_khz = transistor_hi / 1e3
+        transistor_ratio = transistor_lo / transistor_hi
     except (BenchError, MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     # Monte Carlo decks whose Newton from the nodesets failed
-    fallbacks = sum("transient op finished" in log.lower() for key, log in logs.items() if key[0].startswith("mc_"))
+    stepped, transient = (sum(found) for found in zip(*(fallbacks(logs[("mc", index)]) for index in range(decks))))
     seed_note = f"seeds {seeds[0]} to {seeds[-1]}"
     write_csv(folder / "biquad_samples.csv", f"biquad B Monte Carlo samples, corner {corner}, {seed_note}",
               "group,member,k_hi,f0_hi_hz,q_hi,k_lo,f0_lo_hz,q_lo,offset_v", rows)
@@ -322,7 +362,8 @@ def main():
     write_csv(folder / "noise.csv", f"biquad B noise, nominal, corner {corner}",
               "frequency_hz,output_v_rthz,input_v_rthz", noise)
 
-    model = subprocess.run([sys.executable, "-m", "lavbiq.model", str(folder), "--transistor-khz", f"{transistor_khz:.6f}"],
+    model = subprocess.run([sys.executable, "-m", "lavbiq.model", str(folder),
+                            "--transistor-khz", f"{transistor_khz:.6f}", "--transistor-ratio", f"{transistor_ratio:.7f}"],
                            cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(model.stdout)
     if model.returncode != 0:
@@ -334,8 +375,9 @@ def main():
     cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     print(f"startup_offset_error_uv = {startup_error * 1e6:.3f}")
     print(f"f3db_transistor_khz = {transistor_khz:.4f}")
-    print(f"ratio_transistor = {transistor_lo / transistor_hi:.5f}")
-    print(f"transient_op_decks = {fallbacks}")
+    print(f"ratio_transistor = {transistor_ratio:.5f}")
+    print(f"stepped_op_decks = {stepped}")
+    print(f"transient_op_decks = {transient}")
     print(f"cpu_min = {cpu / 60:.3f}")
     return 0
 

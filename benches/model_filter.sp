@@ -1,41 +1,43 @@
-Lavbiq whole filter, both ranges, for the model's cutoff error
+Lavbiq whole filter, both ranges, for the model's cutoff and ratio errors
 * ----------------------------------------------------------------------
 * model_filter.sp  Transistor filter response at the corner
 * ----------------------------------------------------------------------
 
+* benches/model.py writes netlist.spice with the top from the netlist that
+* signoff hands over when it holds one, and from the schematics otherwise.
 .include header.spice
 .include netlist.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* ----------------------------------------------------------------------
-* High range
-* ----------------------------------------------------------------------
-ecmhi  cmhi 0 vcmhi 0 1
-vinphi sphi cmhi dc 0 ac 0.5
-vinnhi snhi cmhi dc 0 ac 0.5 180
-rinphi sphi inphi 500
-rinnhi snhi innhi 500
-xhi    vdd vss inphi innhi outphi outnhi vss vcmhi lavbiq
-cldphi outphi vss 2p
-cldnhi outnhi vss 2p
-
-* ----------------------------------------------------------------------
-* Low range
-* ----------------------------------------------------------------------
-ecmlo  cmlo 0 vcmlo 0 1
-vinplo splo cmlo dc 0 ac 0.5
-vinnlo snlo cmlo dc 0 ac 0.5 180
-rinplo splo inplo 500
-rinnlo snlo innlo 500
-xlo    vdd vss inplo innlo outplo outnlo vdd vcmlo lavbiq
-cldplo outplo vss 2p
-cldnlo outnlo vss 2p
+* One part in both ranges, so that under mismatch the ratio compares the
+* two ranges of the same devices
+vlo   lo 0 dc 0
+ecm   cm 0 vcm 0 1
+vinp  sp cm dc 0 ac 0.5
+vinn  sn cm dc 0 ac 0.5 180
+rinp  sp inp 500
+rinn  sn inn 500
+xdut  vdd vss inp inn outp outn lo vcm lavbiq
+cldp  outp vss 2p
+cldn  outn vss 2p
 
 .control
 set num_threads=1
-ac dec 50 1k 1meg
-wrdata filter.txt v(outphi,outnhi) v(outplo,outnlo)
+option klu
+
+* 200 points a decade, because the cutoff is interpolated linearly in dB
+* and 50 points read it 0.1 % low
+ac dec 200 1k 1meg
+set plot_hi = $curplot
+let hi = v(outp,outn)
+
+let supply = @vdd[dc]
+alter vlo dc = $&supply
+ac dec 200 1k 1meg
+let lo = v(outp,outn)
+
+wrdata filter.txt {$plot_hi}.hi lo
 .endc
 .end

@@ -1,10 +1,10 @@
-Lavbiq biquad B nominal operating points for the Monte Carlo decks
+Lavbiq biquad B start-up state of one nominal group, high range
 * ----------------------------------------------------------------------
-* model_seed.sp  Operating points of one nominal group, both ranges
+* model_seed.sp  Start-up state of one nominal group
 * ----------------------------------------------------------------------
 
-* benches/model.py turns the two operating points into the nodesets of
-* the Monte Carlo decks at the same corner.
+* benches/model.py hands the state to model_nominal.sp, which finds the
+* DC operating point from it.
 .include header.spice
 .include netlist.spice
 .include model_group.spice
@@ -20,15 +20,10 @@ set num_threads=1
 set filetype=ascii
 option klu
 * A transient from zero, because gmin stepping can leave the bias in its
-* zero-current state.
+* zero-current state. The state at 40 us is not yet DC: the start-up
+* chain and the extraction's floating nets settle over milliseconds.
 optran 0 0 0 1u 40u 0
-
 op
-write seed_high.raw
-
-let supply = @vdd[dc]
-alter vlo dc = $&supply
-op
-write seed_low.raw
+write seed.raw
 .endc
 .end

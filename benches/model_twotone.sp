@@ -1,4 +1,4 @@
-Lavbiq biquad IM3 grid, three rows of Q and three tone pairs
+Lavbiq biquad IM3 grid, three rows of Q and two tone pairs
 * ----------------------------------------------------------------------
 * model_twotone.sp  Two-tone products of nominal biquads A and B
 * ----------------------------------------------------------------------
@@ -57,33 +57,33 @@ clp   outp vss 2p
 cln   outn vss 2p
 .ends lavbiq_point_heavy
 
-xa00 vdd vss ia00p ia00n oa00p oa00n lavbiq_point_a     f1=85k  f2=90k
-xa01 vdd vss ia01p ia01n oa01p oa01n lavbiq_point_a     f1=95k  f2=100k
-xa02 vdd vss ia02p ia02n oa02p oa02n lavbiq_point_a     f1=105k f2=110k
-xb10 vdd vss ib10p ib10n ob10p ob10n lavbiq_point_b     f1=85k  f2=90k
-xb11 vdd vss ib11p ib11n ob11p ob11n lavbiq_point_b     f1=95k  f2=100k
-xb12 vdd vss ib12p ib12n ob12p ob12n lavbiq_point_b     f1=105k f2=110k
-xh20 vdd vss ib20p ib20n ob20p ob20n lavbiq_point_heavy f1=85k  f2=90k
-xh21 vdd vss ib21p ib21n ob21p ob21n lavbiq_point_heavy f1=95k  f2=100k
-xh22 vdd vss ib22p ib22n ob22p ob22n lavbiq_point_heavy f1=105k f2=110k
+* The pairs lie 5 kHz either side of the im3 row's 95 and 100 kHz, which the
+* model interpolates between. With pairs 10 kHz apart the middle point lay
+* within 0.08 dB and 1 deg of the line through its neighbours (tt).
+xa00 vdd vss ia00p ia00n oa00p oa00n lavbiq_point_a     f1=90k  f2=95k
+xa01 vdd vss ia01p ia01n oa01p oa01n lavbiq_point_a     f1=100k f2=105k
+xb10 vdd vss ib10p ib10n ob10p ob10n lavbiq_point_b     f1=90k  f2=95k
+xb11 vdd vss ib11p ib11n ob11p ob11n lavbiq_point_b     f1=100k f2=105k
+xh20 vdd vss ib20p ib20n ob20p ob20n lavbiq_point_heavy f1=90k  f2=95k
+xh21 vdd vss ib21p ib21n ob21p ob21n lavbiq_point_heavy f1=100k f2=105k
 
 .save v(ia00p) v(ia00n) v(oa00p) v(oa00n) v(ia01p) v(ia01n) v(oa01p) v(oa01n)
-.save v(ia02p) v(ia02n) v(oa02p) v(oa02n) v(ib10p) v(ib10n) v(ob10p) v(ob10n)
-.save v(ib11p) v(ib11n) v(ob11p) v(ob11n) v(ib12p) v(ib12n) v(ob12p) v(ob12n)
+.save v(ib10p) v(ib10n) v(ob10p) v(ob10n) v(ib11p) v(ib11n) v(ob11p) v(ob11n)
 .save v(ib20p) v(ib20n) v(ob20p) v(ob20n) v(ib21p) v(ib21n) v(ob21p) v(ob21n)
-.save v(ib22p) v(ib22n) v(ob22p) v(ob22n)
 
 .control
 set num_threads=1
 option klu
 
-* Row fits
-ac dec 8 10k 2meg
-wrdata grid_ac.txt v(oa01p,oa01n) v(ob11p,ob11n) v(ob21p,ob21n)
+* Row fits, with the sweep of the Monte Carlo decks
+ac dec 20 10k 1meg
+wrdata grid_ac.txt v(oa00p,oa00n) v(ob10p,ob10n) v(ob20p,ob20n)
 
-* 50 us to settle, then 200 us, a whole number of periods of every tone
-* and product (all multiples of 5 kHz)
-tran 100n 250u 0 100n
-wrdata grid_tran.txt v(ia00p,ia00n) v(oa00p,oa00n) v(ia01p,ia01n) v(oa01p,oa01n) v(ia02p,ia02n) v(oa02p,oa02n) v(ib10p,ib10n) v(ob10p,ob10n) v(ib11p,ib11n) v(ob11p,ob11n) v(ib12p,ib12n) v(ob12p,ob12n) v(ib20p,ib20n) v(ob20p,ob20n) v(ib21p,ib21n) v(ob21p,ob21n) v(ib22p,ib22n) v(ob22p,ob22n)
+* 30 us to settle, then 200 us, a whole number of periods of every tone
+* and product (all multiples of 5 kHz). The slowest row rings down with
+* 2.3 us, and a window from 30 us gave the coefficients of one from 50 us
+* to 0.001 dB and 0.01 deg (tt).
+tran 100n 230u 0 100n
+wrdata grid_tran.txt v(ia00p,ia00n) v(oa00p,oa00n) v(ia01p,ia01n) v(oa01p,oa01n) v(ib10p,ib10n) v(ob10p,ob10n) v(ib11p,ib11n) v(ob11p,ob11n) v(ib20p,ib20n) v(ob20p,ob20n) v(ib21p,ib21n) v(ob21p,ob21n)
 .endc
 .end

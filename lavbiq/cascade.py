@@ -57,14 +57,14 @@ def capacitor_scaling(loss=DESIGN_LOSS):
 S1, S2 = capacitor_scaling()
 
 
-def scale_biquad(k, f0, q, s1=S1, s2=S2):
-    """(K, f0, Q) of the biquad with C1 times s1 and C2 times s2, equal loss at both nodes.
+def node_rates(k, f0, q):
+    """(u, v, loss) of biquads with equal loss at both nodes.
 
-    Analog Statistical Design for Manufacturability Using Linear and Nonlinear Response, Section V, equation 6 (lossy).
+    u = gm/C1 and v = gm/C2 in rad/s, and loss the node loss as a share of
+    gm, from K = 1 / (1 + loss (1 + loss)), w0^2 = u v / K and
+    w0/Q = v (1 + loss) + u loss.
     """
     k, f0, q = (np.asarray(value, dtype=float) for value in (k, f0, q))
-
-    # loss a from K, then u = gm/C1 and v = gm/C2
     excess = 1 / k - 1
     if np.any(1 + 4 * excess < 0):
         raise MeasurementError("a sample has K above 4/3, which no equal node loss gives")
@@ -76,11 +76,51 @@ def scale_biquad(k, f0, q, s1=S1, s2=S2):
     if np.any(root < 0):
         raise MeasurementError("a sample has too low a Q for its K to be a biquad with equal node loss")
     v = (damping + np.sqrt(root)) / (2 * (1 + loss))
-    u = product / v
+    return product / v, v, loss
 
+
+def scale_biquad(k, f0, q, s1=S1, s2=S2):
+    """(K, f0, Q) of the biquad with C1 times s1 and C2 times s2, equal loss at both nodes.
+
+    Analog Statistical Design for Manufacturability Using Linear and Nonlinear Response, Section V, equation 6 (lossy).
+    """
+    u, v, loss = node_rates(k, f0, q)
     u, v = u / s1, v / s2
-    omega = np.sqrt(u * v / k)
-    return k, omega / (2 * math.pi), omega / (v * (1 + loss) + u * loss)
+    omega = np.sqrt(u * v / np.asarray(k, dtype=float))
+    return np.asarray(k, dtype=float), omega / (2 * math.pi), omega / (v * (1 + loss) + u * loss)
+
+
+def bank_tangent(high, low):
+    """(u, v, tan d, loss) of the low range of biquads, from their (K, f0, Q) in both ranges.
+
+    The high range gives u, v and the node loss. The n1 bank equals its
+    node's total, so u halves. The output node's total is left free, because
+    the 2 pF sampling load on it does not follow cap_cmim over the corners,
+    and the rest of the low-range damping is the banks' loss:
+
+        w^2 = u v c0,  c0 = 1 + loss (1 + loss)
+        w/Q = v (1 + loss) + u loss + w tan(d)
+    """
+    u, v, loss = node_rates(*high)
+    _, f0, q = (np.asarray(value, dtype=float) for value in low)
+    omega = 2 * math.pi * f0
+    u = u / 2
+    v = omega ** 2 / (u * (1 + loss * (1 + loss)))
+    return u, v, (omega / q - v * (1 + loss) - u * loss) / omega, loss
+
+
+def scale_low_range(high, low, s1=S1, s2=S2):
+    """(K, f0, Q) of the low range of the biquads with C1 times s1 and C2 times s2.
+
+    Both ranges of each biquad are needed. The capacitors scale the node
+    rates, while the banks' loss tangent carries over unchanged and adds to
+    1/Q, as it does in every biquad of the filter.
+    """
+    u, v, tangent, loss = bank_tangent(high, low)
+    u, v = u / s1, v / s2
+    omega = np.sqrt(u * v * (1 + loss * (1 + loss)))
+    quality = omega / (v * (1 + loss) + u * loss + omega * tangent)
+    return np.asarray(low[0], dtype=float), omega / (2 * math.pi), quality
 
 
 # ----------------------------------------------------------------------

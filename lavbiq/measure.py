@@ -174,19 +174,21 @@ def _twotone(arguments):
         _print("gain_db", 20 * math.log10(result[key] / arguments.amplitude))
 
 
-def section(frequency, source, output):
+def section(frequency, source, output, floor_db=20.0):
     """(K, f0 in Hz, Q) of the section from source to output.
 
-    The fit stops where the section has fallen 20 dB below its DC gain, so
-    that poles far above the section do not pull it.
+    The fit stops at the first point where the section has fallen floor_db
+    below its DC gain, so that poles far above the section do not pull it.
     """
+    if not floor_db > 0:
+        raise MeasurementError(f"the fit floor must lie below the DC gain, not at {floor_db:g} dB")
     frequency = np.asarray(frequency, dtype=float)
     ratio = np.asarray(output, dtype=complex) / np.asarray(source, dtype=complex)
     if not np.all(np.isfinite(ratio)):
         raise MeasurementError("the section response is not finite")
-    below = np.nonzero(np.abs(ratio) < 0.1 * np.abs(ratio[0]))[0]
+    below = np.nonzero(np.abs(ratio) < 10 ** (-floor_db / 20) * np.abs(ratio[0]))[0]
     if below.size == 0:
-        raise MeasurementError("the section never falls 20 dB, so it is not a low-pass")
+        raise MeasurementError(f"the section never falls {floor_db:g} dB, so it is not a low-pass")
     return fit_biquad(frequency, ratio, upper=frequency[below[0]])
 
 

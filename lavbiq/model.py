@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------
 # model.py  Bootstrapped filter yield from biquad B samples
 # ----------------------------------------------------------------------
-"""Run as ``python3 -m lavbiq.model RUNDIR --transistor-khz X`` from the model
-bench's post step. RUNDIR holds biquad_samples.csv, im3_grid.csv and
+"""Run as ``python3 -m lavbiq.model RUNDIR --transistor-khz X --transistor-ratio R``
+from the model bench. RUNDIR holds biquad_samples.csv, im3_grid.csv and
 noise.csv. The short test is printed first, then ``name = value`` lines.
 """
 
@@ -13,7 +13,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .cascade import S1, S2, Filters, Stages, cutoff_frequency, integrated_noise, scale_biquad
+from .cascade import (S1, S2, Filters, Stages, bank_tangent, cutoff_frequency, integrated_noise, scale_biquad,
+                      scale_low_range)
 from .measure import MeasurementError
 from .samples import read_im3_grid, read_noise, read_samples
 from .shorttest import (SPECIFICATION, ShortTest, bin_counts, capability, figures_of_merit, inside, measured_figures,
@@ -80,13 +81,21 @@ def build_filters(source_a, vectors_b, s1=S1, s2=S2):
     """Filters from sample vectors of A's source (before scaling) and of B, shape (filters, 7)."""
     source_a = np.atleast_2d(source_a)
     vectors_b = np.atleast_2d(vectors_b)
+    high, low = biquad_ranges(source_a)
+    scaled = {"high": scale_biquad(*high, s1, s2), "low": scale_low_range(high, low, s1, s2)}
     ranges = []
-    for f0, q, k in ((0, 1, 2), (3, 4, 5)):
-        scaled = scale_biquad(source_a[:, k], np.exp(source_a[:, f0]), source_a[:, q], s1, s2)
-        ranges.append(Stages(k=np.stack((scaled[0], vectors_b[:, k])),
-                             f0=np.stack((scaled[1], np.exp(vectors_b[:, f0]))),
-                             q=np.stack((scaled[2], vectors_b[:, q]))))
+    for name, (f0, q, k) in (("high", (0, 1, 2)), ("low", (3, 4, 5))):
+        ranges.append(Stages(k=np.stack((scaled[name][0], vectors_b[:, k])),
+                             f0=np.stack((scaled[name][1], np.exp(vectors_b[:, f0]))),
+                             q=np.stack((scaled[name][2], vectors_b[:, q]))))
     return Filters(high=ranges[0], low=ranges[1], offset=np.stack((source_a[:, 6], vectors_b[:, 6])))
+
+
+def biquad_ranges(vectors):
+    """((K, f0, Q) high, (K, f0, Q) low) of sample vectors, shape (filters, 7)."""
+    vectors = np.atleast_2d(vectors)
+    return ((vectors[:, 2], np.exp(vectors[:, 0]), vectors[:, 1]),
+            (vectors[:, 5], np.exp(vectors[:, 3]), vectors[:, 4]))
 
 
 def bootstrap_filters(distributions, count, generator, s1=S1, s2=S2):
@@ -142,7 +151,8 @@ def yield_interval(vectors, grid, count, refits, seed, confidence=0.95):
 # Whole evaluation
 # ----------------------------------------------------------------------
 
-def evaluate(folder, transistor_khz, filters=20000, refits=200, seed=1, test=None, refit_filters=None):
+def evaluate(folder, transistor_khz, transistor_ratio, filters=20000, refits=200, seed=1, test=None,
+             refit_filters=None):
     """Every figure of the model bench, by name, and the high-range cutoff of every bootstrapped filter (kHz)."""
     test = test or ShortTest()
     refit_filters = refit_filters or filters
@@ -156,6 +166,7 @@ def evaluate(folder, transistor_khz, filters=20000, refits=200, seed=1, test=Non
     nominal = build_filters(distributions.mean, distributions.mean)
     f3db_model = cutoff_frequency(nominal.high)[0] / 1e3
     ratio_model = cutoff_frequency(nominal.low)[0] / (f3db_model * 1e3)
+    _, _, tangent, _ = bank_tangent(*biquad_ranges(vectors.reshape(-1, vectors.shape[-1])))
 
     generator = np.random.default_rng(point_seed)
     population = bootstrap_filters(distributions, filters, generator)
@@ -173,6 +184,8 @@ def evaluate(folder, transistor_khz, filters=20000, refits=200, seed=1, test=Non
         "f3db_mean_khz":   float(np.mean(true["f3db_hi_khz"])),
         "f3db_sigma_khz":  float(np.std(true["f3db_hi_khz"], ddof=1)),
         "ratio_model":     ratio_model,
+        "ratio_err_pct":   abs(ratio_model / transistor_ratio - 1) * 100,
+        "bank_loss_deg":   float(np.degrees(np.arctan(np.mean(tangent)))),
         "ratio_mean":      float(np.mean(true["ratio"])),
         "ratio_sigma":     float(np.std(true["ratio"], ddof=1)),
         "yield_pct":       yield_low * 100,
@@ -211,16 +224,18 @@ def main(argv=None):
     parser.add_argument("folder", metavar="RUNDIR", help="run folder with the three sample files")
     parser.add_argument("--transistor-khz", type=float, required=True,
                         help="high-range -3 dB frequency of the transistor filter at the same corner")
+    parser.add_argument("--transistor-ratio", type=float, required=True,
+                        help="low-range to high-range cutoff ratio of the transistor filter at the same corner")
     parser.add_argument("--filters", type=int, default=20000, help="bootstrapped filters at the point estimate")
     parser.add_argument("--refits", type=int, default=200, help="refits on resampled groups for the interval")
     parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args(argv)
-    if arguments.transistor_khz <= 0 or arguments.filters < 2:
-        parser.error("--transistor-khz must be positive and --filters at least 2")
+    if arguments.transistor_khz <= 0 or arguments.transistor_ratio <= 0 or arguments.filters < 2:
+        parser.error("--transistor-khz and --transistor-ratio must be positive and --filters at least 2")
 
     test = ShortTest()
-    results, cutoffs = evaluate(arguments.folder, arguments.transistor_khz, arguments.filters, arguments.refits,
-                                arguments.seed, test)
+    results, cutoffs = evaluate(arguments.folder, arguments.transistor_khz, arguments.transistor_ratio,
+                                arguments.filters, arguments.refits, arguments.seed, test)
     # kept beside the samples for the datasheet's distribution plot
     np.savetxt(os.path.join(arguments.folder, "model_cutoff_khz.txt"), cutoffs, fmt="%.4f")
     for line in test.describe():

@@ -246,6 +246,24 @@ def test_section_q_error_of_four_percent_is_seen(quality):
     assert abs(found / 1.3066 - 1) > 0.04
 
 
+def test_section_floor_leaves_out_what_lies_below_it():
+    # beyond 2.5 times the pole the response is spoiled by a factor of 3,
+    # which the 20 dB fit takes in and the 10 dB fit leaves out
+    frequency = np.logspace(4, 6.5, 61)
+    response = lossy_section(frequency, 1.3066, 190e3)
+    spoiled = np.where(frequency > 2.5 * 190e3, 3 * response, response)
+    assert section(frequency, 1, spoiled, floor_db=10) == pytest.approx((0.975, 190e3, 1.3066), rel=1e-6)
+    gain, pole, quality = section(frequency, 1, spoiled)
+    assert abs(quality / 1.3066 - 1) > 0.01 or abs(pole / 190e3 - 1) > 0.01
+
+
+@pytest.mark.parametrize("floor", [0.0, -10.0])
+def test_section_floor_at_or_above_the_dc_gain_is_refused(floor):
+    frequency = np.logspace(4, 6.5, 61)
+    with pytest.raises(MeasurementError, match="floor"):
+        section(frequency, 1, lossy_section(frequency, 1.3066, 190e3), floor_db=floor)
+
+
 def test_section_command_prints_both_ranges(tmp_path, capsys):
     frequency = np.logspace(3, 7, 301)
     columns = [frequency]

@@ -11,9 +11,9 @@ import numpy as np
 import pytest
 
 from lavbiq.biquad import BUTTERWORTH_Q, capacitors, parameters
-from lavbiq.cascade import (DESIGN_LOSS, S1, S2, Filters, Stages, bin_noise, capacitor_scaling, cascade_products,
-                            cutoff_frequency, filter_response, integrated_noise, interpolate_im3,
-                            output_noise_density, scale_biquad)
+from lavbiq.cascade import (DESIGN_LOSS, S1, S2, Filters, Stages, bank_tangent, bin_noise, capacitor_scaling,
+                            cascade_products, cutoff_frequency, filter_response, integrated_noise, interpolate_im3,
+                            output_noise_density, scale_biquad, scale_low_range)
 from lavbiq.measure import MeasurementError, cutoff
 from lavbiq.model import (Distributions, bootstrap_filters, fit_distributions, main, output_offset, population_yield,
                           sample_vectors, yield_interval)
@@ -167,6 +167,49 @@ def test_lossy_scaling_matches_the_analytic_stage(f0, quality, s1, s2):
     # the lossless mapping, Q from sqrt(C2/C1), misses A by more than 1 %
     lossless_q = sample[2] * math.sqrt(s2 / s1)
     assert abs(lossless_q / expected[2] - 1) > 0.01
+
+
+def banked_biquad(tangent, output_share=1.0, gm=12.1e-6, f0=192e3, quality=Q_B, s1=1.0, s2=1.0):
+    """Both ranges of a biquad whose banks double C1 and C2 times output_share, with loss tangent tangent."""
+    loss = 0.025 * gm
+    c1, c2 = capacitors(gm, f0, quality, loss, loss)
+    c1, c2 = s1 * c1, s2 * c2
+    return (parameters(gm, c1, c2, loss, loss),
+            parameters(gm, 2 * c1, 2 * c2 * output_share, loss, loss, tangent))
+
+
+@pytest.mark.parametrize("tangent, share", [(0.01, 1.0), (0.005, 1.012), (0.0, 0.99)])
+def test_bank_tangent_is_read_back_from_both_ranges(tangent, share):
+    high, low = banked_biquad(tangent, share)
+    _, _, found, _ = bank_tangent(high, low)
+    assert float(found) == pytest.approx(tangent, abs=1e-9)
+
+
+@pytest.mark.parametrize("tangent, share", [(0.01, 1.0), (0.01, 1.015), (0.004, 0.985)])
+def test_bank_loss_scaled_to_a_matches_the_analytic_stage(tangent, share):
+    high, low = banked_biquad(tangent, share)
+    expected = banked_biquad(tangent, share, s1=S1, s2=S2)[1]
+    found = scale_low_range(high, low)
+    assert [float(value) for value in found] == pytest.approx(expected, rel=1e-9)
+
+    # a scaling that takes the whole damping for node loss puts Q of A low by
+    # about 0.86 tan(d)
+    ignored = scale_biquad(*low)
+    assert float(ignored[1]) == pytest.approx(expected[1], rel=1e-9)
+    assert float(ignored[2]) / expected[2] - 1 < -tangent / 2
+
+
+def test_without_bank_loss_both_scalings_agree():
+    high, low = banked_biquad(0.0)
+    assert [float(value) for value in scale_low_range(high, low)] == pytest.approx(
+        [float(value) for value in scale_biquad(*low)], rel=1e-9)
+
+
+def test_bank_loss_adds_its_tangent_to_one_over_q():
+    high, low = banked_biquad(0.0)
+    lossy = banked_biquad(0.01)[1]
+    assert 1 / lossy[2] - 1 / low[2] == pytest.approx(0.01, rel=1e-9)
+    assert lossy[:2] == pytest.approx(low[:2], rel=1e-12)
 
 
 def test_lossless_scaling_gives_the_low_q_of_the_review():
@@ -453,12 +496,14 @@ def test_good_files_read_back(tmp_path):
 
 def test_command_prints_the_test_and_every_figure(tmp_path, capsys):
     synthetic_run(tmp_path)
-    assert main([str(tmp_path), "--transistor-khz", "160", "--filters", "4000", "--refits", "20"]) == 0
+    assert main([str(tmp_path), "--transistor-khz", "160", "--transistor-ratio", "0.5", "--filters", "4000",
+                 "--refits", "20"]) == 0
     lines = capsys.readouterr().out.splitlines()
     figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert lines[0] == "Short production test"
     assert not any("=" in line for line in lines[:len(lines) - len(figures)])
-    for name in ("f3db_err_pct", "f3db_model_khz", "f3db_mean_khz", "f3db_sigma_khz", "ratio_mean", "yield_pct",
+    for name in ("f3db_err_pct", "f3db_model_khz", "f3db_mean_khz", "f3db_sigma_khz", "ratio_model", "ratio_err_pct",
+                 "bank_loss_deg", "ratio_mean", "yield_pct",
                  "yield_point_pct", "yield_upper_pct", "dl_pct", "yl_pct", "ol_pct", "cp", "cpk", "im3_median_dbc",
                  "im3_worst_dbc", "offset_sigma_mv", "vn_uvrms", "samples", "groups", "clamped"):
         float(figures[name])
@@ -466,11 +511,16 @@ def test_command_prints_the_test_and_every_figure(tmp_path, capsys):
     # the synthetic B sits at the design loss and Q, so the nominal filter cuts off at its f0
     assert float(figures["f3db_model_khz"]) == pytest.approx(160, rel=2e-3)
     assert float(figures["f3db_err_pct"]) < 0.2
+    # the synthetic low range is the high one at half the pole, with no bank loss
+    assert float(figures["ratio_model"]) == pytest.approx(0.5, rel=2e-3)
+    assert float(figures["ratio_err_pct"]) == pytest.approx(abs(float(figures["ratio_model"]) / 0.5 - 1) * 100, abs=1e-4)
+    assert abs(float(figures["bank_loss_deg"])) < 0.05
     assert float(figures["yield_pct"]) <= float(figures["yield_point_pct"]) <= float(figures["yield_upper_pct"])
 
 
 def test_command_fails_cleanly_on_a_missing_folder(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "lavbiq.model", str(tmp_path / "absent"), "--transistor-khz", "192"],
+    result = subprocess.run([sys.executable, "-m", "lavbiq.model", str(tmp_path / "absent"), "--transistor-khz", "192",
+                             "--transistor-ratio", "0.5"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "biquad_samples.csv: no such file" in result.stderr

@@ -100,7 +100,49 @@ def test_garbled_response_file_fails(tmp_path):
 
 def test_missing_sample_deck_output_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        model.monte_carlo_rows(tmp_path, "vos_0a = 1e-3\n", tmp_path, 0)
+        model.monte_carlo_rows(tmp_path, "vos_a = 1e-3\nvos_b = 2e-3\n", 0)
+
+
+def lossy_biquad(frequency, quality, pole, gain=0.976):
+    s = 2j * np.pi * np.asarray(frequency)
+    omega = 2 * np.pi * pole
+    return gain * omega ** 2 / (s * s + s * omega / quality + omega ** 2)
+
+
+def write_responses(path, frequency, responses):
+    columns = []
+    for response in responses:
+        columns += [frequency, response.real, response.imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_sample_rows_carry_both_ranges_and_the_offset(tmp_path):
+    high = np.logspace(4, 6, 41)
+    write_responses(tmp_path / "ac_hi.txt", high, [lossy_biquad(high, 1.30, 192e3), lossy_biquad(high, 1.31, 193e3)])
+    write_responses(tmp_path / "ac_lo.txt", high / 2, [lossy_biquad(high / 2, 1.29, 96e3), lossy_biquad(high / 2, 1.28, 97e3)])
+    rows = model.monte_carlo_rows(tmp_path, "vos_a = 1.5e-3\nvos_b = -2e-4\n", 7)
+    assert [row[:2] for row in rows] == [(7, 0), (7, 1)]
+    assert rows[0][2:] == pytest.approx((0.976, 192e3, 1.30, 0.976, 96e3, 1.29, 1.5e-3), rel=1e-6)
+    assert rows[1][2:] == pytest.approx((0.976, 193e3, 1.31, 0.976, 97e3, 1.28, -2e-4), rel=1e-6)
+
+
+def test_a_deck_without_an_offset_fails(tmp_path):
+    high = np.logspace(4, 6, 41)
+    write_responses(tmp_path / "ac_hi.txt", high, [lossy_biquad(high, 1.30, 192e3)] * 2)
+    write_responses(tmp_path / "ac_lo.txt", high / 2, [lossy_biquad(high / 2, 1.29, 96e3)] * 2)
+    with pytest.raises(model.BenchError, match="vos_b"):
+        model.monte_carlo_rows(tmp_path, "vos_a = 1.5e-3\n", 0)
+
+
+@pytest.mark.parametrize("log, found", [
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", (True, False)),
+    ("Note: Starting source stepping\n", (True, False)),
+    ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n",
+     (True, True)),
+    ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", (False, False)),
+])
+def test_fallbacks_are_read_from_the_log(log, found):
+    assert model.fallbacks(log) == found
 
 
 @pytest.mark.parametrize("gain", [0.012, 1.2])
@@ -134,6 +176,17 @@ def test_nodesets_repeat_group_x0_on_every_group():
     assert not any("#" in line or "i(" in line or "vdd" in line for line in lines)
 
 
+def test_nodesets_leave_out_banks_device_nodes_and_unlabelled_nets():
+    point = model.operating_point(CASES / "nominal_op_raw.txt")
+    named = model.nodesets(point).splitlines()
+    assert sorted(named) == [".nodeset v(x0.nbias)=0.25", ".nodeset v(x0.xa.n1p)=0.504",
+                             ".nodeset v(x0.xb.xgm1.foldn)=1.02", ".nodeset v(x0.xb.xgm1_foldn)=1.02"]
+    whole = model.nodesets(point, whole=True).splitlines()
+    assert len(whole) == 9
+    assert ".nodeset v(x0.xa.xbank1_plate_p)=4.8e-05" in whole
+    assert ".nodeset v(x0.xbias.xrb.dt)=0" in whole
+
+
 @pytest.mark.parametrize("name", ["seed_op_short_raw.txt", "empty.txt", "garbled_section.txt", "no_such_raw.txt"])
 def test_a_short_garbled_or_missing_operating_point_fails(name):
     with pytest.raises((MeasurementError, OSError)):
@@ -143,3 +196,46 @@ def test_a_short_garbled_or_missing_operating_point_fails(name):
 def test_an_operating_point_without_group_x0_fails():
     with pytest.raises(MeasurementError):
         model.nodesets({"v(vdd)": 1.2})
+
+
+# ----------------------------------------------------------------------
+# Levels above the blocks
+# ----------------------------------------------------------------------
+
+BLOCKS = """.subckt lavbiq_biquad_b vdd vss inp inn outp outn lo nbias pbias pcas ncas vcm
+.ends lavbiq_biquad_b
+.SUBCKT lavbiq_bias vdd vss nbias pbias pcas ncas vcm
+.ends lavbiq_bias
+"""
+
+
+def test_schematics_of_biquad_a_and_the_top_when_the_netlist_lacks_them():
+    files = model.schematic_levels(BLOCKS, "lavbiq")
+    assert [path.name for path in files] == ["lavbiq_biquad_a.spice", "lavbiq.spice"]
+    assert all(path.is_file() for path in files)
+    assert [path.name for path in model.schematic_levels(BLOCKS, "lavbiq_biquad_a")] == ["lavbiq_biquad_a.spice"]
+
+
+def test_a_drawn_top_in_the_netlist_needs_no_schematic():
+    drawn = BLOCKS + ".SUBCKT LAVBIQ vdd vss inp inn outp outn lo vcm\n.ends\n"
+    assert model.schematic_levels(drawn, "lavbiq") == []
+
+
+def test_a_drawn_biquad_a_is_taken_from_the_netlist_below_the_top_schematic():
+    drawn = BLOCKS + ".subckt lavbiq_biquad_a vdd vss inp inn outp outn lo nbias pbias pcas ncas vcm\n.ends\n"
+    assert [path.name for path in model.schematic_levels(drawn, "lavbiq")] == ["lavbiq.spice"]
+
+
+def test_a_level_with_neither_netlist_nor_schematic_fails():
+    with pytest.raises(model.BenchError, match="lavbiq_top"):
+        model.schematic_levels(BLOCKS, "lavbiq_top")
+
+
+def test_the_filter_deck_includes_the_netlist_then_the_levels(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BLOCKS)
+    folder = model.prepare(tmp_path / "filter", "model_filter.sp", HEADER, netlist,
+                           model.schematic_levels(BLOCKS, "lavbiq"))
+    lines = (folder / "netlist.spice").read_text().splitlines()
+    assert lines[0] == f".include {netlist}"
+    assert lines[1].endswith("cells/lavbiq_biquad_a.spice") and lines[2].endswith("cells/lavbiq.spice")
