@@ -34,8 +34,8 @@ from lavbiq.fit import fit_biquad                                    # noqa: E40
 from lavbiq.measure import MeasurementError, cutoff, read_columns, section, tone_phasors   # noqa: E402
 
 MEMBERS = ("a", "b")
-GRID_ROWS = 3
-GRID_TONES = ((90e3, 95e3), (100e3, 105e3))
+# tone pairs of each row, as model_twotone.sp applies them
+GRID_TONES = (((90e3, 95e3), (100e3, 105e3)), ((90e3, 95e3), (100e3, 105e3)), ((85e3, 90e3), (95e3, 100e3)))
 GRID_WINDOW = (30e-6, 230e-6)
 # Sections are fitted to where they fall 10 dB. Cascaded, such fits of the
 # two biquads in the filter gave its cutoff within 0.03 % and its range
@@ -157,10 +157,10 @@ def nodesets(point, groups=1, whole=False):
     are always left out, because a nodeset cannot name them. Unless whole
     is set, so are the nodes inside kit devices (the cap_cmim series node
     '1', the rppd thermal node 'dt'), the extraction's unlabelled nets
-    ('net_...') and the range banks, whose state differs between the
-    ranges. ngspice checks every nodeset against every node at each Newton
-    step from a nodeset, so the full set cost about 1 s a step on ten
-    biquads.
+    ('net_...') and the range banks' switch drive, which takes another
+    state in each range. ngspice checks every nodeset against every node
+    at each Newton step from a nodeset, so the full set cost about 1 s a
+    step on ten biquads.
     """
     lines = []
     for name, value in point.items():
@@ -168,7 +168,9 @@ def nodesets(point, groups=1, whole=False):
             continue
         node = name[len("v(x0."):-1]
         parts = node.split(".")
-        inner = parts[-1] in ("1", "dt") or any(part.startswith(("net_", "xbank")) for part in parts)
+        bank = [part for part in parts if part.startswith("xbank")]
+        inner = (parts[-1] in ("1", "dt") or any(part.startswith("net_") for part in parts)
+                 or bank and "plate" not in parts[-1])
         if whole or not inner:
             lines += [f".nodeset v(x{group}.{node})={value:.6g}" for group in range(groups)]
     if not lines:
@@ -240,17 +242,20 @@ def im3_coefficients(time_axis, source, output, low, high, window=GRID_WINDOW):
 
 
 def grid_rows(folder):
-    frequency, fits = responses(folder / "grid_ac.txt", GRID_ROWS)
-    rows = []
-    data = read_columns(folder / "grid_tran.txt", 2 * 2 * GRID_ROWS * len(GRID_TONES))
+    frequency, fits = responses(folder / "grid_ac.txt", len(GRID_TONES))
+    points = [(row, low, high) for row, pairs in enumerate(GRID_TONES) for low, high in pairs]
+    # time, then input and output of each point, every vector with its own time column
+    data = read_columns(folder / "grid_tran.txt", 4 * len(points))
     time_axis = data[:, 0]
-    for row in range(GRID_ROWS):
+    sections = []
+    for row in range(len(GRID_TONES)):
         gain, f0, quality = section(frequency, 1, fits[row], FIT_FLOOR_DB)
         alive(f"{folder.name}, row {row}", gain)
-        for column, (low, high) in enumerate(GRID_TONES):
-            pair = 2 * (row * len(GRID_TONES) + column)
-            lower, upper = im3_coefficients(time_axis, data[:, 2 * pair + 1], data[:, 2 * pair + 3], low, high)
-            rows.append((row, quality, f0, low, high, lower.real, lower.imag, upper.real, upper.imag))
+        sections.append((quality, f0))
+    rows = []
+    for index, (row, low, high) in enumerate(points):
+        lower, upper = im3_coefficients(time_axis, data[:, 4 * index + 1], data[:, 4 * index + 3], low, high)
+        rows.append((row, *sections[row], low, high, lower.real, lower.imag, upper.real, upper.imag))
     return rows
 
 

@@ -57,15 +57,16 @@ clp   outp vss 2p
 cln   outn vss 2p
 .ends lavbiq_point_heavy
 
-* The pairs lie 5 kHz either side of the im3 row's 95 and 100 kHz, which the
-* model interpolates between. With pairs 10 kHz apart the middle point lay
+* The pairs bracket the im3 row's 95 and 100 kHz, which the model
+* interpolates between. The heavy row's pole lies about 5 % lower, so its
+* pairs lie 5 kHz lower too. With pairs 10 kHz apart the middle point lay
 * within 0.08 dB and 1 deg of the line through its neighbours (tt).
 xa00 vdd vss ia00p ia00n oa00p oa00n lavbiq_point_a     f1=90k  f2=95k
 xa01 vdd vss ia01p ia01n oa01p oa01n lavbiq_point_a     f1=100k f2=105k
 xb10 vdd vss ib10p ib10n ob10p ob10n lavbiq_point_b     f1=90k  f2=95k
 xb11 vdd vss ib11p ib11n ob11p ob11n lavbiq_point_b     f1=100k f2=105k
-xh20 vdd vss ib20p ib20n ob20p ob20n lavbiq_point_heavy f1=90k  f2=95k
-xh21 vdd vss ib21p ib21n ob21p ob21n lavbiq_point_heavy f1=100k f2=105k
+xh20 vdd vss ib20p ib20n ob20p ob20n lavbiq_point_heavy f1=85k  f2=90k
+xh21 vdd vss ib21p ib21n ob21p ob21n lavbiq_point_heavy f1=95k  f2=100k
 
 .save v(ia00p) v(ia00n) v(oa00p) v(oa00n) v(ia01p) v(ia01n) v(oa01p) v(oa01n)
 .save v(ib10p) v(ib10n) v(ob10p) v(ob10n) v(ib11p) v(ib11n) v(ob11p) v(ob11n)

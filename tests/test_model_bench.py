@@ -82,6 +82,34 @@ def test_a_delay_turns_each_product_by_its_own_frequency(first, second):
     assert np.angle(upper) == pytest.approx(-2 * np.pi * 105e3 * delay, abs=2e-3)
 
 
+def test_grid_rows_take_each_point_from_its_own_columns(tmp_path):
+    # every point a memoryless cubic of its own size, so a swapped column or
+    # row shows as a wrong coefficient
+    frequency = np.logspace(4, 6, 41)
+    write_responses(tmp_path / "grid_ac.txt", frequency,
+                    [lossy_biquad(frequency, quality, 190e3) for quality in (0.54, 1.31, 1.37)])
+    points = [(row, low, high) for row, pairs in enumerate(model.GRID_TONES) for low, high in pairs]
+    time_axis = np.linspace(0, 230e-6, 23001)
+    columns = []
+    for index, (_, low, high) in enumerate(points):
+        source = 0.04 * np.cos(2 * np.pi * low * time_axis) + 0.04 * np.cos(2 * np.pi * high * time_axis)
+        cubic = -0.1 * (index + 1)
+        columns += [time_axis, source, time_axis, source + cubic * source ** 3]
+    np.savetxt(tmp_path / "grid_tran.txt", np.column_stack(columns))
+    rows = model.grid_rows(tmp_path)
+    assert [(row[0], row[3], row[4]) for row in rows] == points
+    assert [row[1] for row in rows] == pytest.approx([0.54, 0.54, 1.31, 1.31, 1.37, 1.37], rel=1e-6)
+    for index, row in enumerate(rows):
+        assert complex(row[5], row[6]) == pytest.approx(-0.075 * (index + 1), rel=1e-3, abs=1e-6)
+        assert complex(row[7], row[8]) == pytest.approx(-0.075 * (index + 1), rel=1e-3, abs=1e-6)
+
+
+def test_every_grid_row_brackets_the_tones_of_the_im3_row():
+    for pairs in model.GRID_TONES:
+        centres = [(low + high) / 2 for low, high in pairs]
+        assert min(centres) < 97.5e3 <= max(centres)
+
+
 def test_a_missing_tone_fails():
     time_axis, source, output = two_tone(95e3, 100e3, 0.08, 0.0, 0.3)
     with pytest.raises(MeasurementError):
@@ -176,14 +204,15 @@ def test_nodesets_repeat_group_x0_on_every_group():
     assert not any("#" in line or "i(" in line or "vdd" in line for line in lines)
 
 
-def test_nodesets_leave_out_banks_device_nodes_and_unlabelled_nets():
+def test_nodesets_leave_out_bank_drives_device_nodes_and_unlabelled_nets():
     point = model.operating_point(CASES / "nominal_op_raw.txt")
     named = model.nodesets(point).splitlines()
     assert sorted(named) == [".nodeset v(x0.nbias)=0.25", ".nodeset v(x0.xa.n1p)=0.504",
+                             ".nodeset v(x0.xa.xbank1_plate_p)=4.8e-05",
                              ".nodeset v(x0.xb.xgm1.foldn)=1.02", ".nodeset v(x0.xb.xgm1_foldn)=1.02"]
     whole = model.nodesets(point, whole=True).splitlines()
     assert len(whole) == 9
-    assert ".nodeset v(x0.xa.xbank1_plate_p)=4.8e-05" in whole
+    assert ".nodeset v(x0.xb.xbank2.lob)=1.2" in whole
     assert ".nodeset v(x0.xbias.xrb.dt)=0" in whole
 
 
