@@ -30,7 +30,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lavbiq.fit import fit_biquad                                    # noqa: E402
 from lavbiq.measure import MeasurementError, cutoff, read_columns, section, tone_phasors   # noqa: E402
 
 MEMBERS = ("a", "b")

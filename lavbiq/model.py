@@ -151,6 +151,13 @@ def yield_interval(vectors, grid, count, refits, seed, confidence=0.95):
 # Whole evaluation
 # ----------------------------------------------------------------------
 
+def error_pct(model, reference):
+    """|model / reference - 1| in percent."""
+    if not reference > 0:
+        raise MeasurementError(f"the reference {reference:g} must be positive")
+    return abs(model / reference - 1) * 100
+
+
 def evaluate(folder, transistor_khz, transistor_ratio, filters=20000, refits=200, seed=1, test=None,
              refit_filters=None):
     """Every figure of the model bench, by name, and the high-range cutoff of every bootstrapped filter (kHz)."""
@@ -179,12 +186,12 @@ def evaluate(folder, transistor_khz, transistor_ratio, filters=20000, refits=200
     yield_low, yield_high = yield_interval(vectors, grid, refit_filters, refits, interval_seed)
 
     figures = {
-        "f3db_err_pct":    abs(f3db_model - transistor_khz) / transistor_khz * 100,
+        "f3db_err_pct":    error_pct(f3db_model, transistor_khz),
         "f3db_model_khz":  f3db_model,
         "f3db_mean_khz":   float(np.mean(true["f3db_hi_khz"])),
         "f3db_sigma_khz":  float(np.std(true["f3db_hi_khz"], ddof=1)),
         "ratio_model":     ratio_model,
-        "ratio_err_pct":   abs(ratio_model / transistor_ratio - 1) * 100,
+        "ratio_err_pct":   error_pct(ratio_model, transistor_ratio),
         "bank_loss_deg":   float(np.degrees(np.arctan(np.mean(tangent)))),
         "ratio_mean":      float(np.mean(true["ratio"])),
         "ratio_sigma":     float(np.std(true["ratio"], ddof=1)),

@@ -15,8 +15,8 @@ from lavbiq.cascade import (DESIGN_LOSS, S1, S2, Filters, Stages, bank_tangent, 
                             cascade_products, cutoff_frequency, filter_response, integrated_noise, interpolate_im3,
                             output_noise_density, scale_biquad, scale_low_range)
 from lavbiq.measure import MeasurementError, cutoff
-from lavbiq.model import (Distributions, bootstrap_filters, fit_distributions, main, output_offset, population_yield,
-                          sample_vectors, yield_interval)
+from lavbiq.model import (Distributions, bootstrap_filters, error_pct, fit_distributions, main, output_offset,
+                          population_yield, sample_vectors, yield_interval)
 from lavbiq.samples import (GRID_COLUMNS, NOISE_COLUMNS, SAMPLE_COLUMNS, Im3Grid, Noise, read_im3_grid, read_noise,
                             read_samples)
 from lavbiq.shorttest import (ShortTest, bin_counts, capability, figures_of_merit, inside, measured_figures,
@@ -516,6 +516,31 @@ def test_command_prints_the_test_and_every_figure(tmp_path, capsys):
     assert float(figures["ratio_err_pct"]) == pytest.approx(abs(float(figures["ratio_model"]) / 0.5 - 1) * 100, abs=1e-4)
     assert abs(float(figures["bank_loss_deg"])) < 0.05
     assert float(figures["yield_pct"]) <= float(figures["yield_point_pct"]) <= float(figures["yield_upper_pct"])
+
+
+@pytest.mark.parametrize("model, reference", [(0.4912, 0.4969), (0.4969, 0.4912)])
+def test_error_is_the_size_of_the_relative_difference_in_either_order(model, reference):
+    assert error_pct(model, reference) == pytest.approx(abs(model - reference) / reference * 100, rel=1e-12)
+    assert error_pct(0.4912, 0.4969) == pytest.approx(1.1471, abs=1e-4)
+
+
+@pytest.mark.parametrize("reference", [0.0, -0.5, float("nan")])
+def test_error_against_no_reference_fails(reference):
+    with pytest.raises(MeasurementError):
+        error_pct(0.5, reference)
+
+
+@pytest.mark.parametrize("ratio", ["0", "-0.5"])
+def test_command_refuses_a_ratio_that_is_not_positive(tmp_path, ratio):
+    synthetic_run(tmp_path, groups=30)
+    with pytest.raises(SystemExit):
+        main([str(tmp_path), "--transistor-khz", "160", "--transistor-ratio", ratio])
+
+
+def test_low_range_scaling_refuses_an_impossible_high_range():
+    high, low = banked_biquad(0.01)
+    with pytest.raises(MeasurementError):
+        scale_low_range((1.5, high[1], high[2]), low)
 
 
 def test_command_fails_cleanly_on_a_missing_folder(tmp_path):
