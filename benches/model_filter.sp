@@ -26,6 +26,8 @@ cldn  outn vss 2p
 .control
 set num_threads=1
 option klu
+* the 10 pA current test of model_mc.sp
+option abstol=1e-11
 
 * 200 points a decade, because the cutoff is interpolated linearly in dB
 * and 50 points read it 0.1 % low

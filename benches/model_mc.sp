@@ -5,9 +5,9 @@ Lavbiq biquad B Monte Carlo, one bias group of two biquads, both ranges
 
 * benches/model.py writes header.spice (mismatch sections, the deck's own
 * seed), netlist.spice (the cells, biquad B as signoff hands it) and
-* nodeset.spice (the nominal operating point of the group, range banks
-* left out). lo is altered between the ranges, which keeps the run's
-* mismatch, so both ranges belong to the same two parts.
+* nodeset.spice (the nominal operating point of the group, the range
+* banks' switch drive left out). lo is altered between the ranges, which
+* keeps the run's mismatch, so both ranges belong to the same two parts.
 .include header.spice
 .include netlist.spice
 .include model_group.spice
@@ -26,6 +26,12 @@ set num_threads=1
 option klu
 * the AC operating point is kept as a plot, so no separate op is needed
 option keepopinfo
+* At fast_hot the last Newton steps left B's nodes moving by about 2 uV,
+* inside the voltage test, while the 70 kohm rppd segments' currents still
+* moved by more than the 1 pA current test, and 12 of 100 decks fell back
+* to gmin stepping or the transient. 10 pA fits the voltages reached and
+* moved no offset by 1 nV.
+option abstol=1e-11
 
 * ----------------------------------------------------------------------
 * High range and offsets

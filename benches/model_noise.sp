@@ -20,6 +20,8 @@ cln   outn vss 2p
 .control
 set num_threads=1
 * KLU gives wrong noise, so the default solver stays
+* the 10 pA current test of model_mc.sp
+option abstol=1e-11
 noise v(outp,outn) vin dec 20 1k 1meg
 setplot noise1
 wrdata noise.txt onoise_spectrum inoise_spectrum

@@ -75,6 +75,8 @@ xh21 vdd vss ib21p ib21n ob21p ob21n lavbiq_point_heavy f1=95k  f2=100k
 .control
 set num_threads=1
 option klu
+* the 10 pA current test of model_mc.sp
+option abstol=1e-11
 
 * Row fits, with the sweep of the Monte Carlo decks
 ac dec 20 10k 1meg
