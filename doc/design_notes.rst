@@ -112,7 +112,7 @@ Each item below was met while the model and its bench were built. Figures are fr
 
 4. **Half of the stages off the IM3 grid.** With rows at the nominal Q of A and of B only, every sample of B above 1.303 fell outside the grid and took its edge value. A third row, biquad B with 1.3 pF more across its output (Q about 1.37), brackets them. The two-tone step of 100 ns changes the grid coefficients by at most 0.04 dB and 0.13 deg against 50 ns (tt), and halves the time of the grid.
 
-5. **Model bench over its CPU budget.** Each extracted biquad B instance carries its own mismatch model cards, so a deck of ten parses in about 9 s, and its three operating points take about 10 s each. 200 samples, the grid, noise, the start-up check and the whole filter take 20.1 CPU minutes at ``slow`` against the budget of 10 (design review R9), about 10 minutes of wall time on two workers.
+5. **Model bench over its CPU budget.** A deck of ten extracted biquad B instances took about 9 s to read and its three operating points about 10 s each. 200 samples, the grid, noise, the start-up check and the whole filter took 20.1 CPU minutes at ``slow`` against the budget of 10 (design review R9), about 10 minutes of wall time on two workers. Item 10 found where the time went.
 
 6. **IM3 grid dead at fast.** The grid deck first fed all nine of its biquads from one bias. At ``fast`` its operating point failed through gmin and source stepping, ngspice fell back to a transient operating point, and the bias stayed off, so every grid biquad had a gain of 2e-4 and the bench stopped on a fit that never fell 20 dB. Every grid point now has its own bias, as the Monte Carlo decks have, and the bench fails any deck whose biquads show a DC gain outside 0.9 to 1.05, the mark of a dead bias. A first guard that refused every transient operating point also refused the Monte Carlo decks once they took theirs by transient on purpose (item 8), and was dropped. The grid at ``fast`` then converged through gmin stepping (run by hand on the bench's own header and netlist).
 
@@ -121,6 +121,12 @@ Each item below was met while the model and its bench were built. Figures are fr
 8. **Bias groups dead at fast.** In the first CI run of the bench (revision 2844f1c, stopped once it had failed) a Monte Carlo deck at ``fast`` failed its low-range operating point through gmin and source stepping, and the bench refused the transient fallback. Run by hand, the same deck's high-range operating point, found by gmin stepping, had left some bias groups at zero current (lowest high-range K 0.0098), while a transient operating point gave every biquad a K of 0.975 in both ranges. The Monte Carlo decks now take every operating point from a 40 us transient from zero with the supply at its DC value (``optran``), and the bench checks the DC gain of every sample, grid point, the noise biquad and the whole filter, so a dead bias fails the run. A first version of the start-up check compared a deck's own ``optran`` operating point with its ramped start-up, but ``optran`` holds a ramped source at its value at t = 0, so that operating point had no supply and read an offset of 0. The check now compares the ramped start-up with the Monte Carlo deck's own first two samples.
 
 9. **Model bench close to its time-out.** In the CI run of revision 4d89edd the bench took 54 to 91 CPU minutes a corner (91 at ``slow_cold``, 89 at ``fast``) and close to its time-out of 60 minutes of wall time, because every Monte Carlo deck found three operating points, each a 40 us transient from zero (72 s each at tt, run by hand). The bench now first finds the operating point of one nominal bias group at the corner in both ranges, by the same transient, and hands it to every Monte Carlo deck as a nodeset of every node of every group. The two ranges became two decks with one header, whose netlists differ only in ``vlo``, so they draw the same samples, and Newton converges from the nodesets in about 12 s. At ``fast_hot`` Newton fails and the transient follows, about 20 s in all. Against the former decks, the same seeds gave offsets within 4.6 uV and responses within 1e-5 at all five corners (biquad B extracted, decks 0 and 19 run by hand on the headers and netlists of the CI run of 4d89edd). One set of nodesets for both ranges was tried first, but Newton failed at ``fast`` in the low range and the transient that followed stopped on a time step too small. The bench now takes 25.8 CPU minutes at tt (``signoff sim`` of the model bench at tt, same figures as before to the printed digit) and 33.9 to 42.4 a corner in the CI run of d95c6f6, where 30 of the 40 decks at ``fast_hot`` fell back to the transient, and prints how many decks fell back to the transient (``transient_op_decks``).
+
+10. **Model bench at 24 CPU minutes a corner, found by timing one deck's phases (design review R22).** One Monte Carlo deck at tt (ten extracted biquads, five biases) took 31.8 s, run by hand on the bench's own header and netlist. Reading it took 9.3 s, and a nominal header without mismatch read just as slowly, so the time goes into expanding the kit's model cards for every transistor, not into the mismatch cards. It grows faster than the deck: 1, 2, 5 and 10 bias groups read in 1.47, 3.26, 8.16 and 24.4 s. The operating point took 9.0 s for 8 Newton steps, because each step from a nodeset costs with the square of the deck (42, 184, 433 and 1095 ms a step for 1, 2, 3 and 5 groups). Of the 12.6 s of the AC, 0.15 s was the sweep and the rest a second operating point that ngspice solves again for every ``ac``. Each deck now holds one bias group of two biquads and both ranges, the low range after ``alter`` of ``lo`` on the same part (its response matched a separate low-range deck of the same seed to 1e-11), and each offset is read from the AC's own operating point. The sweeps hold 20 points a decade up to where every corner has fallen 10 dB, and the IM3 grid two tone pairs a row. The bench fell from 23.9 CPU minutes at tt (the former bench, revision 8d19ee9) to 6.3 to 10.6 a corner, the most at ``fast``, where 48 of 100 decks needed gmin stepping (item 11).
+
+11. **Newton failures at fast and fast_hot.** The former nodesets came from the end of a 40 us transient, with the start-up chain up to 77 mV and the extraction's floating nets 17 mV from their DC values. KLU keeps the pivot order that it chooses while the nodeset rows are held, and even the nominal group at ``fast_hot`` failed with it (219 steps, then the transient) where the default solver took 14 steps. A Newton operating point of the nominal group, from that transient state (``benches/model_nominal.sp``), now gives the nodesets: every named net and the bank plates. Without the plates the high range could not turn the banks off at ``fast``, and with the switch drive ``lob`` among them the low range failed there, so ``lob`` is left out. At ``fast_hot`` 12 of 100 decks still failed, with node voltages converged to about 2 uV and only the 1 pA current test failing, most likely in the 70 kohm rppd segments (inferred, not found by device). A current test of 10 pA converged all of them in 14 to 26 steps, and on a deck that converged either way it changed offsets by under 1 nV and K and pole frequency by under 3e-8. No deck falls back at any corner now (``stepped_op_decks`` and ``transient_op_decks`` of 0), and the bench takes 7.1 to 7.9 CPU minutes a corner (``signoff sim`` of the model bench at each corner, revision 4f0f188, biquad A and the top from their schematics). With both biquads and the top taken from their extractions it took 8.1 at tt (revision 4a4b309).
+
+12. **Model range ratio 1.15 % low at slow_cold (design review R23).** Two causes were found. The section fits ran to 20 dB below the DC gain, and cascading the filter's own sections fitted that way missed its ratio by 0.42 % at ``slow_cold`` and its cutoff by up to 0.21 %. Fitted to 10 dB they agree within 0.04 % and 0.03 %. The second cause is item 7: the bank's loss does not follow Gm. The lossy biquad equations (``lavbiq/biquad.py``) now carry the bank's loss tangent, which adds tan(d) to 1/Q and leaves K as it is, and the tangent is taken from each biquad B sample's two ranges, with the n1 bank doubling C1. The scaled A matches the analytic A to 1e-9 in its test, where the former scaling puts Q about 0.86 tan(d) low. Two other bank models, a common bank ratio and a loss that keeps its shift of the pole, reached 0.28 % at ``slow`` and +0.32 % at ``slow_cold``. The model's ratio now lies within 0.16 % of the transistor filter's at every corner (row ``model_ratio_error``, 0.3 % or less).
 
 5. Whole filter drawn
 =====================
@@ -149,5 +155,5 @@ Each item below was met while biquad A, the bias and the top were drawn and ever
 - The excess-phase cancellation of the transconductor was set on the schematic. On the extracted filter the Butterworth deviation reaches 0.26 dB at ``fast`` (section 5, item 2), and larger cancellation capacitors with both arrays tuned again may lower it.
 - The model's IM3 grid is simulated on nominal biquads at each corner, so mismatch moves a sample's IM3 only through its Q and pole frequency. The model's IM3 spread is therefore narrower than the filter's would be. The yield's IM3 limit of -40 dBc lies about 19 dB from the model's median at ``slow``, so this does not move the yield there, but the model's IM3 figures are not a mismatch result.
 - The model reads each sample's offset at its operating point, not after its own start-up (section 4, item 3).
-- The model's low-range cutoff is 1.1 % low at ``slow_cold`` (section 4, item 7), so its ratio there is pessimistic.
-- The model bench is over its budget of 10 CPU minutes a corner after three attempts (section 4, items 4, 5 and 9). Reading the mismatch model cards of 400 extracted biquad instances takes about 15 s a deck of ten, about 10 CPU minutes a corner before any analysis, so the budget cannot be met with 200 samples of the extracted biquad.
+- The IM3 grid's operating points at ``fast_hot`` still need up to about 2600 steps of gmin stepping, and the whole filter's there need it too.
+- ``benches/ac.sp`` reads each cutoff by linear interpolation at 100 points a decade. The model bench found that 50 points a decade read 0.06 to 0.10 % low, so ``ac`` is expected to read about 0.02 % low (not run).

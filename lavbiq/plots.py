@@ -44,7 +44,7 @@ def response_plot(path, out):
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Gain (dB)")
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(title="biquad B extracted, tt; dotted: Butterworth", fontsize=8, title_fontsize=8)
+    axis.legend(title="whole filter extracted, tt; dotted: Butterworth", fontsize=8, title_fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
@@ -97,7 +97,7 @@ def distribution_plot(build, out):
     axis.axvline(transistor, color="k", linestyle=":", linewidth=1, label=f"transistor filter, nominal {transistor:.2f}")
     axis.set_xlabel("High-range -3 dB frequency (kHz)")
     axis.set_ylabel("Density (1/kHz)")
-    axis.set_title("slow corner (ss, wcs, 1.08 V, 85 C), biquad B extracted", fontsize=9)
+    axis.set_title("slow corner (ss, wcs, 1.08 V, 85 C), model and extracted filter", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
@@ -112,9 +112,9 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     response_plot(build / RUNS["ac"], out / "response.png")
     spectrum_plot(build / RUNS["twotone"], WINDOWS["twotone"], out / "twotone.png",
-                  "Output spectrum, 95 and 100 kHz at 80 mV each, high range (biquad B extracted, tt)")
+                  "Output spectrum, 95 and 100 kHz at 80 mV each, high range (whole filter extracted, tt)")
     spectrum_plot(build / RUNS["twotone_lo"], WINDOWS["twotone_lo"], out / "twotone_lo.png",
-                  "Output spectrum, 47.5 and 50 kHz at 80 mV each, low range (biquad B extracted, tt)")
+                  "Output spectrum, 47.5 and 50 kHz at 80 mV each, low range (whole filter extracted, tt)")
     names = ["response", "twotone", "twotone_lo"]
     if (build / SLOW["model"]).exists():
         distribution_plot(build, out / "cutoff_slow.png")
