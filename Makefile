@@ -22,12 +22,12 @@ typical: layout
 slow: layout
 	signoff sim $(CONFIG) ac --corner slow --samples 30
 	signoff sim $(CONFIG) model --corner slow
+	$(PYTHON) -m lavbiq.plots build/signoff build/plots slow
 
-# The datasheet's plots come from these runs and the drawn layouts. The
-# linearity sweep runs first, because typical reruns the two-tone bench in
-# the same run folder.
+# The datasheet's plots come from these runs and the drawn layouts. Each
+# run draws its plots at once, because a later run of the same bench
+# empties its folder.
 plots: linearity typical slow
-	$(PYTHON) -m lavbiq.plots build/signoff build/plots
 	cp build/plots/response.png build/plots/twotone.png build/plots/twotone_lo.png build/plots/cutoff_slow.png \
 	   build/plots/linearity.png doc/
 	klayout -zz -r layout/picture.py -rd gds=build/gds/lavbiq_biquad_b.gds -rd png=doc/biquad_b_layout.png

@@ -7,7 +7,7 @@ Lavbiq datasheet
 
 Lavbiq is a fourth-order Butterworth Gm-C anti-aliasing filter for IHP SG13G2 on the 1.2 V core supply. It is placed between a sensor front end and a column ADC, is driven from a 1 kohm differential source, and drives the ADC's two 2 pF sampling capacitors. The static pin ``lo`` selects the high range (-3 dB at 192.4 kHz at typical) or the low range (half of it). Nothing is trimmed.
 
-Two biquads of one design are cascaded, biquad A (Q 0.541) and biquad B (Q 1.307), at the same pole frequency. Each is a two-integrator loop of four identical transconductors. A transconductor is an NMOS pair with an rppd degeneration resistor, folded into PMOS cascodes over cascoded NMOS sinks, so its output conductance is about 0.2 % of its Gm. Its Gm is the inverse of the degeneration resistor plus a MOS term that a constant-gm bias ties to another rppd resistor, so the cutoff follows 1/(R C) of two kit passives, and Q and range are set by capacitor ratios alone. Each integrating node holds a resistive-sensing common-mode feedback amplifier and a switched cap_cmim bank that doubles the node's capacitance for the low range. Biquad B, which carries the load and the higher Q, is drawn and every whole-filter figure below is simulated with its extracted netlist.
+Two biquads of one design are cascaded, biquad A (Q 0.541) and biquad B (Q 1.307), at the same pole frequency. Each is a two-integrator loop of four identical transconductors. A transconductor is an NMOS pair with an rppd degeneration resistor, folded into PMOS cascodes over cascoded NMOS sinks, so its output conductance is about 0.2 % of its Gm. Its Gm is the inverse of the degeneration resistor plus a MOS term that a constant-gm bias ties to another rppd resistor, so the cutoff follows 1/(R C) of two kit passives, and Q and range are set by capacitor ratios alone. Each integrating node holds a resistive-sensing common-mode feedback amplifier and a switched cap_cmim bank that doubles the node's capacitance for the low range. The whole filter is drawn, and every whole-filter figure below is simulated on the extracted top (section 7).
 
 Because every biquad is the same circuit scaled by its capacitors, the Monte Carlo statistics of biquad B carry over to biquad A. A Python model (package ``lavbiq``) uses this to predict the yield, yield loss, overkill and defect level of a short production test without a Monte Carlo of the whole filter (section 6).
 
@@ -62,7 +62,7 @@ Every figure of this datasheet holds over the conditions below. The five corners
 4. Electrical characteristics
 =============================
 
-The figures below come from ``signoff run signoff/lavbiq.toml`` inside the ``.ci/run`` of revision 2a3e164 on a fresh clone (the CI run), unless a row names another run. The cells, the layout and these benches have not changed since that revision. Extracted figures are those of the whole filter with biquad B simulated from its drawn layout (capacitance only), biquad A, the bias and the leaf blocks from their schematics with estimated wire loads. The range columns span the five corners.
+The figures below come from ``signoff run signoff/lavbiq.toml`` inside the ``.ci/run`` of revision 4a4b309 on a fresh clone (the CI run), unless a row names another run. Extracted figures are those of the drawn top, with its capacitance extracted by ``signoff``. The range columns span the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -76,19 +76,19 @@ The figures below come from ``signoff run signoff/lavbiq.toml`` inside the ``.ci
      - Source
    * - High-range -3 dB frequency (kHz)
      - lo = 0
-     - 192.4
-     - 155.2 to 242.0
+     - 192.5
+     - 155.5 to 241.7
      - 150 to 250
      - extracted, CI
    * - Low to high cutoff ratio
      -
-     - 0.5005
-     - 0.4967 to 0.5009
+     - 0.5004
+     - 0.4965 to 0.5008
      - 0.485 to 0.515
      - extracted, CI
    * - IM3, high range (dBc)
      - 95 and 100 kHz, 80 mV peak each
-     - -59.0
+     - -58.9
      - -59.4 to -49.6
      - -40 or lower (stretch -46)
      - extracted, CI
@@ -100,14 +100,14 @@ The figures below come from ``signoff run signoff/lavbiq.toml`` inside the ``.ci
      - extracted, CI
    * - Passband gain at the tones, worse tone (dB)
      - 95 and 100 kHz
-     - -0.45
-     - -0.64 to -0.38
+     - -0.44
+     - -0.63 to -0.37
      - -1.5 to 0.5
      - extracted, CI
    * - Deviation from a fourth-order Butterworth, high and low range (dB)
      - 0.01 to 3 times the cutoff
-     - 0.03, 0.12
-     - 0.19, 0.18 largest
+     - 0.07, 0.14
+     - 0.26, 0.23 largest
      - 0.5 or less
      - extracted, CI
    * - Output noise (uV rms)
@@ -118,8 +118,8 @@ The figures below come from ``signoff run signoff/lavbiq.toml`` inside the ``.ci
      - extracted, CI
    * - Output offset sigma (mV)
      - 1.08 V, 85 C, 30 samples
-     - 2.96
-     - 2.93 to 2.96 (tt, slow, fast)
+     - 2.39
+     - 2.36 to 2.40 (tt, slow, fast)
      - 8 or less
      - extracted, CI
    * - Supply current, high and low range (uA)
@@ -130,28 +130,40 @@ The figures below come from ``signoff run signoff/lavbiq.toml`` inside the ``.ci
      - extracted, CI
    * - CMFB phase margin, worst of four loops, both ranges (deg)
      -
-     - 70.1
-     - 67.7 to 72.1
+     - 69.3
+     - 66.7 to 71.5
      - 50 or more
      - extracted, CI
    * - Start-up after the supply ramp (us)
      - worse of a 1 us and a 1 ms ramp
-     - 22.2
-     - 21.2 to 25.9
+     - 22.8
+     - 21.6 to 26.6
      - 100 or less
      - extracted, CI
    * - High-range -3 dB frequency over mismatch (kHz)
      - slow, 30 samples
      -
-     - 154.3 to 155.5
+     - 154.2 to 156.2
      - 150 to 250
      - extracted, CI
-   * - Cutoff ratio over mismatch
+   * - Cutoff ratio over mismatch, both ranges on one part
      - slow, 30 samples
      -
-     - 0.4974 to 0.5038
+     - 0.49972 to 0.50009
      - 0.485 to 0.515
      - extracted, CI
+   * - Tone level at which IM3 reaches -40 dBc (mV peak each)
+     - 95 and 100 kHz, high range
+     - 179
+     - tt only
+     - none
+     - extracted, ``make linearity``
+   * - Dynamic range (dB)
+     - one tone at that level against the output noise
+     - 56.7
+     - tt only
+     - none
+     - extracted, ``make linearity``
    * - Common-mode reference vcm (V)
      -
      - 0.504
@@ -170,17 +182,21 @@ The figures of the headroom at the signal peak, the start-up leg and the operati
 5. Typical curves
 =================
 
-The response of the filter in both ranges at tt is shown below, against fourth-order Butterworth responses of the same cutoffs (extracted, ``make typical``).
+The response of the filter in both ranges at tt is shown below, against fourth-order Butterworth responses of the same cutoffs (extracted, ``make typical`` on revision 4a4b309).
 
 .. image:: response.png
 
-The output spectra of the two-tone tests in both ranges at tt are shown below (extracted, ``make typical``).
+The output spectra of the two-tone tests in both ranges at tt are shown below (extracted, ``make typical`` on revision 4a4b309).
 
 .. image:: twotone.png
 
 .. image:: twotone_lo.png
 
-The model's distribution of the high-range cutoff at ``slow`` is shown below against 30 mismatch samples of the whole transistor filter at the same corner (model, and extracted, ``make slow``).
+IM3 in the high range against the level of each tone at tt is shown below (extracted, ``make linearity`` on revision 04aa6b9, the cells and layout of the CI run). IM3 is -58.9 dBc at 80 mV, -46.4 dBc at 160 mV and -23.7 dBc at 240 mV peak each. It rises faster than the 2 dB per dB of a third-order term above 160 mV, because the tails of the transconductors leave saturation at the signal peaks there (the ``twotone`` bench at 160 mV reads -15.6 mV of tail headroom). The -40 dBc level, 179 mV peak each, is read on the segment between 160 and 240 mV. One tone of that level gives 0.169 V peak at the output, 56.7 dB above the integrated output noise of 176.1 uV rms.
+
+.. image:: linearity.png
+
+The model's distribution of the high-range cutoff at ``slow`` is shown below against 30 mismatch samples of the whole transistor filter at the same corner (model, and extracted, ``make slow`` on revision 4a4b309).
 
 .. image:: cutoff_slow.png
 
@@ -190,9 +206,9 @@ The model's distribution of the high-range cutoff at ``slow`` is shown below aga
 6.1 Model
 ---------
 
-The model takes its data from one command bench, ``model`` (``benches/model.py``), which runs at every corner in CI. At each corner it simulates 200 biquad B samples with the kit's mismatch sections, biquad B extracted, ten biquads to a deck with a fixed seed a deck, two biquads to each bias instance so that they share its draw. K, Q and pole frequency are fitted to each sample's response in both ranges, and its DC output offset is read at its operating point. ngspice finds that point by Newton from nodesets, the operating point of one nominal bias group at the corner, which a 40 us transient from zero gives, and falls back to that transient where Newton fails. A start-up from a supply ramp of the first bias group a corner must reproduce the offsets of its two samples within 100 uV, and every sample must show a DC gain between 0.9 and 1.05, so a bias left in its zero-current state fails the bench. Nominal biquads give IM3 magnitude and phase on a grid of three values of Q and three tone pairs, and the ``.noise`` of biquad B gives its input-referred noise. The same bench simulates the whole transistor filter for the model's cutoff error.
+The model takes its data from one command bench, ``model`` (``benches/model.py``), which runs at every corner in CI. At each corner it simulates 200 biquad B samples with the kit's mismatch sections, biquad B and the bias extracted, one bias instance and two biquads to a deck with a fixed seed a deck, so that the two biquads share the bias's draw. Both ranges of a sample are simulated on the same part, the low range after ``lo`` is switched by ``alter``. K, Q and pole frequency are fitted to each sample's response in both ranges, down to 10 dB below its DC gain, and its DC output offset is read at its operating point. ngspice finds that point by Newton from nodesets, every named net and bank plate of one nominal bias group's DC operating point at the corner. A start-up from a supply ramp of the first bias group a corner must reproduce the offsets of its two samples within 100 uV, and every sample must show a DC gain between 0.9 and 1.05, so a bias left in its zero-current state fails the bench. Nominal biquads (both extracted) give IM3 magnitude and phase on a grid of three values of Q and two tone pairs a row, and the ``.noise`` of biquad B gives its input-referred noise. The same bench simulates the extracted top in both ranges on one part for the model's cutoff and ratio errors.
 
-The model fits a normal distribution to the sample vectors (log pole frequency, Q and K of both ranges, and offset), split into the share of the bias (the covariance between the two biquads of a bias instance) and the local share. A bootstrapped filter draws one bias deviation and two local ones, so its two stages share one bias sample. Biquad A is made from its sample by the lossy scaling of the two capacitances at the node loss of 2.5 % at which the capacitors were sized. IM3 is interpolated bilinearly on the grid for each stage, and the two stages' products are summed as phasors, each weighted by the response of the stages around it at the tone and product frequencies. The yield counts the per-part limits of the specification (high-range -3 dB frequency, cutoff ratio, IM3 of the high range). Its figure is the lower end of a 95 % interval from 200 refits on bias groups resampled with replacement, the point estimate printed beside it. Cp and Cpk are those of the high-range cutoff.
+The model fits a normal distribution to the sample vectors (log pole frequency, Q and K of both ranges, and offset), split into the share of the bias (the covariance between the two biquads of a bias instance) and the local share. A bootstrapped filter draws one bias deviation and two local ones, so its two stages share one bias sample. Biquad A is made from its sample by the lossy scaling of the two capacitances at the node loss of 2.5 % at which the capacitors were sized, and its low range carries the loss tangent of the range banks, which the sample's two ranges give. IM3 is interpolated bilinearly on the grid for each stage, and the two stages' products are summed as phasors, each weighted by the response of the stages around it at the tone and product frequencies. The yield counts the per-part limits of the specification (high-range -3 dB frequency, cutoff ratio, IM3 of the high range). Its figure is the lower end of a 95 % interval from 200 refits on bias groups resampled with replacement, the point estimate printed beside it. Cp and Cpk are those of the high-range cutoff.
 
 6.2 Short test
 --------------
@@ -232,7 +248,7 @@ The bin noise is the filter's output noise density over one bin of the record (5
 6.3 Results
 -----------
 
-The model's figures at the five corners are given in the table below. They come from the ``model`` bench of the ``signoff run signoff/lavbiq.toml`` inside the ``.ci/run`` of revision d95c6f6 on a fresh clone, which passed. The earlier run of revision eb0e1a9, whose decks took every operating point by transient, gave the same figures to the digits of the table, except the start-up check and the CPU time. The cutoff, ratio and IM3 figures are model figures, each built from 200 extracted biquad B samples. The transistor filter's cutoff and ratio are extracted figures from the same bench. The CPU time was measured with five corners and other benches sharing eight cores.
+The model's figures at the five corners are given in the table below. They come from the ``model`` bench of the ``signoff run signoff/lavbiq.toml`` inside the CI run. The cutoff, ratio and IM3 figures are model figures, each built from 200 extracted biquad B samples. The transistor filter's cutoff and ratio are extracted figures of the drawn top from the same bench. The CPU time was measured with five corners and other benches sharing eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -244,111 +260,153 @@ The model's figures at the five corners are given in the table below. They come 
      - fast
      - fast_hot
    * - Model -3 dB frequency, high range (kHz)
-     - 191.62
-     - 155.01
-     - 161.10
-     - 240.38
-     - 156.51
+     - 192.26
+     - 155.48
+     - 161.76
+     - 240.96
+     - 157.00
    * - Transistor filter -3 dB frequency, same bench (kHz)
-     - 192.33
-     - 155.02
-     - 161.28
-     - 241.86
-     - 156.55
+     - 192.54
+     - 155.48
+     - 161.73
+     - 241.70
+     - 156.99
    * - Model cutoff error (%), limit 3
-     - 0.366
-     - 0.003
-     - 0.115
-     - 0.614
-     - 0.022
+     - 0.146
+     - 0.005
+     - 0.014
+     - 0.305
+     - 0.007
    * - Cutoff mean and sigma over the bootstrapped filters (kHz)
-     - 191.63, 0.49
-     - 155.02, 0.38
-     - 161.09, 0.54
-     - 240.38, 0.71
-     - 156.51, 0.38
+     - 192.26, 0.51
+     - 155.48, 0.40
+     - 161.76, 0.55
+     - 240.96, 0.73
+     - 157.00, 0.40
    * - Cutoff ratio, model and transistor filter
-     - 0.4998, 0.5005
-     - 0.4996, 0.5000
-     - 0.4912, 0.4969
-     - 0.4995, 0.5010
-     - 0.5003, 0.5003
+     - 0.5002, 0.5004
+     - 0.4999, 0.4999
+     - 0.4961, 0.4966
+     - 0.5004, 0.5008
+     - 0.5002, 0.5002
+   * - Model ratio error (%), limit 0.3
+     - 0.029
+     - 0.012
+     - 0.102
+     - 0.089
+     - 0.009
    * - Cutoff ratio sigma over the bootstrapped filters
-     - 0.00029
-     - 0.00018
-     - 0.00187
-     - 0.00058
-     - 0.00012
+     - 0.00013
+     - 0.00008
+     - 0.00082
+     - 0.00027
+     - 0.00006
+   * - Bank loss angle from the samples (deg)
+     - -0.03
+     - 0.01
+     - 0.47
+     - -0.03
+     - -0.03
    * - IM3 median, high range (dBc)
-     - -58.9
      - -58.8
-     - -48.9
-     - -56.9
+     - -58.8
+     - -48.8
+     - -56.8
      - -59.3
    * - Output offset sigma (mV)
-     - 2.81
-     - 2.81
-     - 2.81
-     - 2.81
-     - 2.85
+     - 2.84
+     - 2.87
+     - 2.82
+     - 2.78
+     - 2.92
    * - Output noise, 1 to 200 kHz, nominal (uV rms)
-     - 157.1
-     - 181.4
-     - 139.7
-     - 123.8
-     - 181.6
+     - 157.3
+     - 181.7
+     - 140.0
+     - 123.9
+     - 181.9
    * - Yield, lower end of 95 % interval and point (%)
-     - 100.00, 100.00
-     - 100.00, 100.00
-     - 99.72, 99.94
-     - 100.00, 100.00
-     - 100.00, 100.00
+     - 100, 100
+     - 100, 100
+     - 100, 100
+     - 100, 100
+     - 100, 100
    * - Yield loss, overkill, defect level (%)
-     - 0.000, 0.000, 0.000
-     - 0.000, 0.000, 0.000
-     - 0.000, 0.000, 0.065
-     - 1.245, 1.245, 0.000
-     - 0.000, 0.000, 0.000
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0.32, 0.32, 0
+     - 0, 0, 0
    * - Cp, Cpk of the high-range cutoff
-     - 33.7, 28.09
-     - 44.2, 4.43
-     - 30.8, 6.82
-     - 23.4, 4.50
-     - 44.4, 5.79
+     - 32.5, 27.43
+     - 42.1, 4.62
+     - 30.3, 7.12
+     - 22.7, 4.11
+     - 42.1, 5.89
    * - Start-up offset against the operating point (uV)
+     - 0.003
+     - 0.008
      - 0.006
-     - 0.004
-     - 0.000
-     - 0.006
-     - 0.004
-   * - Monte Carlo decks that fell back to the transient operating point, of 40
-     - 0
-     - 0
-     - 0
-     - 0
-     - 30
-   * - Bench CPU time (min)
-     - 33.9
-     - 33.9
-     - 34.4
-     - 34.8
-     - 42.4
+     - 0.007
+     - 0.003
+   * - Monte Carlo decks on gmin stepping, and on the transient fallback, of 100
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 1, 0
+   * - Bench CPU time (min), budget 10
+     - 8.6
+     - 8.4
+     - 8.6
+     - 9.5
+     - 9.7
 
-The yield counts the per-part limits of the specification (high-range cutoff, cutoff ratio, IM3). Offset and noise are reported beside it and are not counted. At ``slow``, the corner of the binding yield row, every bootstrapped filter passes, because the cutoff is 13 sigma above 150 kHz and IM3 is 18 dB under its limit. At ``slow_cold`` the model's ratio is 0.491, below the transistor filter's 0.497, because the banks' loss there is not the Gm-proportional loss that the scaling assumes (design notes, section 4, item 7), so 13 of 20,000 parts escape the test and the yield there is pessimistic. At ``fast`` the short test's cutoff reading, a Butterworth formula applied to one tone at 200 kHz, reads 249 good parts above the 248.5 kHz test limit (overkill 1.2 %).
+The yield counts the per-part limits of the specification (high-range cutoff, cutoff ratio, IM3). Offset and noise are reported beside it and are not counted. At ``slow``, the corner of the binding yield row, every bootstrapped filter passes, because the cutoff is more than 13 sigma above 150 kHz and IM3 is 18 dB under its limit. At ``fast`` the short test's cutoff reading, a Butterworth formula applied to one tone at 200 kHz, reads 64 of 20,000 good parts above the 248.5 kHz test limit (overkill 0.32 %), and 15 stages fall outside the IM3 grid and take its edge value. The model's offset sigma is that of the bootstrapped filters' output at each corner's own supply and temperature, while the filter's offset bench reads 2.36 to 2.40 mV over 30 samples at 1.08 V and 85 C (section 4).
 
 ``make yield`` was run on revision d95c6f6 (the bench of the CI run above), at ``slow`` with 1000 samples and six workers, on a machine with nothing else running. Its figures (model) were: cutoff 155.01 kHz against 155.02 kHz for the transistor filter (error 0.006 %), cutoff sigma 0.37 kHz, ratio 0.4996, yield 100 % (lower end and point), yield loss, overkill and defect level 0, Cp 45.4, Cpk 4.54, IM3 median -58.8 dBc, offset sigma 2.77 mV, 2 of 40,000 stages outside the IM3 grid, no deck fell back to the transient operating point, 141 CPU minutes and 27 minutes of wall time. Nothing failed. An earlier run on revision 5e2fa86, whose decks found their operating points by gmin stepping, gave the same figures within 0.2 dB of IM3.
 
 7. Layout
 =========
 
-Biquad B is drawn by ``layout/biquad_b.py`` with the kit's PCells. C1, C2 and both banks are unit arrays in one common-centroid block with a dummy ring, the pair devices of every transconductor are interdigitated with dummies, the folding sources, cascodes and sinks are matched in the same way, and the sensing resistors of each CMFB amplifier are interleaved. The block measures 600 by 509 um (305,440 um2). It has zero DRC errors and matches its schematic in LVS (``signoff run signoff/biquad.toml``), and its Q fitted between biquad A and the loads is 1.298 to 1.313 over the five corners (extracted).
+The whole filter is drawn by ``layout/lavbiq.py`` with the kit's PCells. Biquad A and biquad B share one floor plan. In each, C1, C2, the grounded common-mode capacitors and both banks are unit arrays in one common-centroid block with a dummy ring, the pair devices of every transconductor are interdigitated with dummies, the folding sources, cascodes and sinks are matched in the same way, and the sensing resistors of each CMFB amplifier are interleaved. In the bias, the K = 8 core pair is a common-centroid array with dummies, and the P and N units of the mirrors and references form matched arrays of their own. The top places the bias, biquad A and biquad B in a row and joins them with straight metal, with vdd and vss rails, and its pins on metal at its edges. Each block has zero DRC errors and matches its schematic in LVS, and the top matches ``cells/lavbiq.spice`` as a whole. The blocks' sizes and their own figures are given in the table below (extracted, CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Own row, over the five corners
+   * - Biquad A
+     - 599.9 x 509.2
+     - 305,440
+     - Q between the source and biquad B, 0.5346 to 0.5428 (0.530 to 0.552)
+   * - Biquad B
+     - 599.9 x 509.2
+     - 305,440
+     - Q between biquad A and the loads, 1.2976 to 1.3120 (1.280 to 1.333)
+   * - Bias
+     - 186.2 x 227.2
+     - 42,314
+     - Core current, 1.644 to 2.573 uA (1.479 to 2.828 uA)
+   * - Filter (top)
+     - 1420.0 x 509.2
+     - 723,000
+     - High-range -3 dB frequency, 155.5 to 241.7 kHz (150 to 250 kHz)
+
+The whole layout is shown below, with the bias on the left, then biquad A and biquad B.
+
+.. image:: lavbiq_layout.png
+
+Biquad B is shown below at a larger scale.
 
 .. image:: biquad_b_layout.png
 
 8. Verification
 ===============
 
-Every figure is judged by ``signoff run`` in CI (``.ci/run``, which calls ``make test``). ``signoff/lavbiq.toml`` holds the whole filter at the five corners, with biquad B extracted (capacitance only) and biquad A, the bias and the leaf blocks as schematics with estimated wire loads. ``signoff/biquad.toml`` holds biquad B alone: DRC, LVS, extraction and its Q. The rows held over mismatch use 30 fixed-seed samples of the kit's mismatch sections.
+Every figure is judged by ``signoff run`` in CI (``.ci/run``, which calls ``make test``). ``signoff/lavbiq.toml`` holds the whole filter at the five corners, with the drawn top extracted (capacitance only), and the model bench with biquad B and the bias from their own extractions. ``signoff/biquad_a.toml``, ``biquad.toml``, ``bias.toml`` and ``top.toml`` hold each drawn block alone: DRC, LVS, extraction and one row. The rows held over mismatch use 30 fixed-seed samples of the kit's mismatch sections.
 
 Three planted faults, each a patch applied to a copy of the project, must be caught, as listed below.
 
@@ -359,13 +417,13 @@ Three planted faults, each a patch applied to a copy of the project, must be cau
      - Slip
      - Caught by
    * - ``fault_startup``
-     - The start-up kick device takes its gate from the wrong node, so a dead bias stays dead
+     - The start-up kick device takes its gate from the wrong node, in the schematic and the layout, so it holds the mirror gate low once the core runs and the common mode never settles
      - ``startup`` row
    * - ``fault_layout``
      - A mirrored capacitor unit takes its partner's half
      - LVS of biquad B
    * - ``fault_model``
-     - The wide device of the bias core drawn with eight fingers instead of sixteen (mirror ratio 4, not 8)
-     - ``model_yield`` row
+     - The wide device of the bias core drawn with eight fingers instead of sixteen (mirror ratio 4, not 8), in the schematic and the layout
+     - ``model_yield`` row (yield 0 %, cutoff 139.7 kHz at ``slow``)
 
-The crossings of the ranges (slow transistors with fast passives, and the reverse, at both supplies and temperatures) were run outside CI and are recorded in the design review table. The model's IM3 grid is simulated on nominal biquads, so mismatch moves a sample's IM3 only through its Q and pole frequency, and the model's IM3 spread is not a mismatch result.
+The crossings of the ranges (slow transistors with fast passives, and the reverse, at both supplies and temperatures) were run outside CI and are recorded in the design review table, the two with the least margin again on the extracted top. The model's IM3 grid is simulated on nominal biquads, so mismatch moves a sample's IM3 only through its Q and pole frequency, and the model's IM3 spread is not a mismatch result.

@@ -5,7 +5,7 @@ Lavbiq design review table
 1. Findings
 ===========
 
-The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and the plan was fixed (R1 to R10). A second reading of the plan added case C1. The first transistor cut was then reviewed and run at the crossings (R11 to R15), and the revised transconductor was reviewed once more (R16 to R19). Each finding is listed below with the case that fails, its severity, the fix, and the test or run that covers it. Status figures come from the ``signoff run`` of ``signoff/lavbiq.toml`` and ``signoff/biquad.toml`` inside the ``.ci/run`` that the README records, with biquad B extracted, unless the entry names another run.
+The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and the plan was fixed (R1 to R10). A second reading of the plan added case C1. The first transistor cut was then reviewed and run at the crossings (R11 to R15), the revised transconductor was reviewed once more (R16 to R19), and the signed-off filter was read and run again (R20 to R23). Each finding is listed below with the case that fails, its severity, the fix, and the test or run that covers it. Status figures come from the ``signoff run`` of the five configurations inside the ``.ci/run`` of revision 4a4b309 that the README records, with the whole filter extracted, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -28,61 +28,61 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - High
      - ``cmfb`` drives one of ten folding units a side, 1 pF of grounded cap_cmim a side at the light nodes, feed-forward capacitors across the sensing resistors, one compensation for all four loops.
      - ``stability`` breaks each of the four CMFB lines in both ranges with a Middlebrook probe, inside the netlist that signoff simulates, so biquad B's loops are those of its extraction (locked ``cmfb_phase_margin``). ``startup`` also steps the input common mode by 50 mV and prints the peak and final disturbance at n1 of biquad A (figures with no limit, 12.5 to 13.1 mV peak and -8.9 to -9.3 mV final over the five corners).
-     - Met at every corner (lowest 67.7 deg at ``fast``).
+     - Met at every corner (lowest 66.7 deg at ``fast``).
    * - R3
      - A start-up row of "within 1 % of final" passes a dead bias, and one ramp rate misses the slow ramp on which the start-up leg lets go before the core conducts.
      - High
      - ``settle_us`` from the end of the ramp until the core current has risen through half its design value (1.2 uA) and the output common mode is within 10 mV of vcm, the worse of a 1 us and a 1 ms ramp.
      - ``startup`` (locked ``startup`` row, project row ``startup_leg``), and the planted fault ``fault_startup``, whose kick device takes its gate from the wrong node.
-     - Met at every corner (at most 25.9 us). The planted fault fails the ``startup`` row.
+     - Met at every corner (at most 26.6 us). The planted fault fails the ``startup`` row.
    * - R4
      - The model scales biquad B to A with the lossless Q = sqrt(C2/C1), which puts the model's -3 dB frequency 4.5 % low at tt.
      - High
      - Scale with the lossy biquad equations. ``lavbiq.biquad`` carries them and is tested on a round trip with 5 % loss.
      - ``tests/test_model.py`` (a biquad with a known 5 % loss scaled to A matches the analytic A within 0.1 %, and the lossless mapping misses it), and the locked ``model_f3db_error`` row at every corner.
-     - Met. The model's cutoff is within 0.003 to 0.61 % of the transistor filter's over the five corners (model against extracted, ``model`` bench in the ``.ci/run`` of revision d95c6f6, datasheet section 6.3).
+     - Met. The model's cutoff is within 0.005 to 0.30 % of the extracted filter's over the five corners (model against extracted, datasheet section 6.3).
    * - R5
      - The passband gain budget counted only the sensing resistors. With 2 % output conductance a cell the tones lose 1.64 dB.
      - High
      - The folded cascode output leaves 0.2 % of Gm a cell (R11, R16), so the node loss is mostly the sensing resistors' 2.1 %.
      - Locked ``passband_gain`` row, and ``gain_dc_db`` printed by ``ac``.
-     - Loss 2.48 % at tt from the section fits (tuning runs with B extracted). Passband gain met at every corner (lowest -0.64 dB at ``slow``).
+     - Loss 2.48 % at tt from the section fits (tuning runs with B extracted). Passband gain met at every corner (lowest -0.63 dB at ``slow``).
    * - R6
      - The high-range cutoff had no room at ``fast`` once the rppd temperature coefficient is counted.
      - Medium
      - Design centre moved to the geometric centre of the corner span, 192.4 kHz at tt, the pair at the core device's current density and finger width.
      - Locked ``f3db_high`` row at every corner, the project row ``f3db_high_mismatch`` (30 samples at ``slow``), and the crossing runs (section 2).
-     - Met, 155.2 to 242.0 kHz, and 154.3 kHz lowest over the mismatch samples.
+     - Met, 155.5 to 241.7 kHz, and 154.2 kHz lowest over the mismatch samples.
    * - R7
      - Clamps on the middle plates of a p - C - switch - C - n bank make each half a grounded capacitor when off, so the range switch does nothing.
      - Medium
      - p - switch - C - switch - n, with clamps only on the plates between the switches, active when the bank is off.
      - Locked ``cutoff_ratio`` row at every corner, ``cutoff_ratio_mismatch`` at ``slow``, and the bank alone in both states at ``slow_cold`` (design notes, section 3).
-     - Met (0.4967 to 0.5009).
+     - Met (0.4965 to 0.5008).
    * - R8
      - The model saw no offset, and its reading of the offset limit was not stated.
      - Medium
      - Each Monte Carlo sample stores its DC output offset, and the model reports the offset sigma against the 8 mV limit.
      - The model bench's ``offset_sigma_mv`` against ``offset`` (30 samples at tt, ``slow`` and ``fast``). Offsets are read at each sample's operating point, found by Newton from the nominal operating point of the corner or else by a 40 us transient, and a start-up from a supply ramp of one bias group a corner must reproduce them within 100 uV (``startup_offset_error_uv``). The yield counts the per-part limits (cutoff, ratio, IM3), as the datasheet says.
-     - Met. Model offset sigma 2.81 to 2.85 mV over the five corners (model, CI run of d95c6f6), against 2.93 to 2.96 mV from ``offset`` (extracted, CI run of 2a3e164). The start-up check agreed within 0.006 uV.
+     - Met. Model offset sigma 2.78 to 2.92 mV over the five corners (model, 200 samples of biquad B), against 2.36 to 2.40 mV from ``offset`` (extracted top, 30 samples). The start-up check agreed within 0.005 uV.
    * - R9
      - The model bench did not fit its CPU budget.
      - Medium
      - Many biquad instances in one deck, 10 CPU minutes a corner, the model's fault aimed at the yield row.
      - CI time in the README, and the model bench's own time as a figure (``cpu_min``). The model's fault ``fault_model`` is aimed at ``model_yield`` (``slow`` only).
-     - Not met after three attempts (design notes, section 4, items 4, 5 and 9). The bench took 54 to 91 CPU minutes a corner in the CI run of 4d89edd, with five corners and other benches sharing eight cores, and close to its time-out of 60 minutes. Nodesets from one nominal group now let Newton find each operating point, and the bench took 33.9 to 42.4 CPU minutes a corner in the CI run of d95c6f6 (49 min of wall time for the whole of CI), and 25.8 at tt run alone (``signoff sim``). Reading each extracted biquad's own mismatch model cards takes about 10 CPU minutes a corner before any analysis, so the budget of 10 is out of reach with 200 extracted samples. The row stands in the pending list.
+     - Met after R22 (design notes, section 4, items 10 and 11). The bench took 54 to 91 CPU minutes a corner in the CI run of 4d89edd and 33.9 to 42.4 in that of d95c6f6. It now takes 8.4 to 9.7 a corner in the CI run, with five corners and other benches sharing eight cores, and the whole of CI 24 min 29 s.
    * - R10
      - About 100 samples cannot support a 99 % yield or a 0.5 % defect level.
      - Medium
      - At least 200 samples a corner, the yield printed as the lower end of its 95 % interval, a recorded 1000-sample run.
      - ``tests/test_model.py`` (a known yield of 96.63 % is recovered inside its interval), 200 samples a corner in CI, and ``make yield`` (1000 samples at ``slow``).
-     - Met. 200 samples a corner in CI. Yield at ``slow`` 100 % at the lower end of its interval (CI run of d95c6f6). ``make yield`` with 1000 samples on revision d95c6f6 also gave 100 % (datasheet section 6.3).
+     - Met. 200 samples a corner in CI. Yield at ``slow`` 100 % at the lower end of its interval. ``make yield`` with 1000 samples also gave 100 % (datasheet section 6.3).
    * - R11
      - The input pair works at the edge of saturation, because its drain sits at its gate's common mode, and no row watches it.
      - High
      - Folded cascode output: the pair's drain sits at the folding node, about 0.25 V below vdd, and the cross-coupled slivers are gone.
      - ``pair_margin`` and the other headroom rows at every corner, the locked ``im3`` row.
-     - Met. The pair keeps 319 mV or more at every corner. IM3 is -49.6 dBc at ``slow_cold`` and -57.0 to -59.4 dBc elsewhere.
+     - Met. The pair keeps 319 mV or more at every corner. IM3 is -49.6 dBc at ``slow_cold`` and -56.9 to -59.4 dBc elsewhere.
    * - R12
      - The crossings fail IM3, passband gain and the Butterworth rows (-31.1 dBc at ff with wcs passives, 1.08 V and 85 C).
      - High
@@ -94,7 +94,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - Medium
      - Cause found: the core cascode and the start-up both watched vcm, which the core makes (a turning point for the continuation), and series rppd segments added singular inner nodes. The core is cascoded from itself, the start-up watches its own node, and every run has a 1e12 ohm shunt on each node (design notes, item 7).
      - The signoff note on the fallback, which is gone at every corner, and the project rows ``op_core`` and ``op_common_mode``, which compare the operating point with the settled start-up transient.
-     - Met. No fallback at any corner or crossing. The operating point agrees to 1.4e-5 % in core current and 0.012 mV in output common mode.
+     - Met. No fallback at any corner or crossing. The operating point agrees to 3.0e-5 % in core current and 0.011 mV in output common mode.
    * - R14
      - The short production test is undefined, so the defect level has no fixed meaning.
      - Medium
@@ -104,44 +104,68 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
    * - R15
      - A drawn biquad B cannot pass LVS with estimated wire loads inside it.
      - Medium
-     - The leaf cells and biquad B hold kit devices only. Biquad A carries the estimated loads of its cells, banks and wiring.
+     - The leaf cells and biquad B hold kit devices only. Biquad A carried the estimated loads until it was drawn too, and now every schematic holds kit devices only (R21).
      - ``signoff/biquad.toml``: DRC, LVS and extraction of biquad B, and its own row ``biquad_b_q``. The planted fault ``fault_layout`` (a mirrored unit that takes its partner's half) must fail LVS.
-     - Zero DRC errors, LVS matched, Q 1.298 to 1.313. The planted fault fails LVS.
+     - Zero DRC errors, LVS matched, Q 1.298 to 1.312. The planted fault fails LVS.
    * - R16
      - An uncascoded NMOS sink brings a MOS loss of 3.5 to 4.5 % of Gm back to every node.
      - High
      - Cascoded sink. The cascode is 30u/3u, because a 10u/1u cascode at 0.3 V still left 57 nS (design notes, item 4).
      - ``sink_margin`` and ``cascode_margin``, ``passband_gain``, and the Butterworth rows with their mismatch twins at ``slow``.
-     - Met. Output conductance 0.18 to 0.26 % of Gm (``benches/cells/gm.sp``, tt, ``slow_cold``, ``fast_hot``). Butterworth deviation at most 0.19 dB.
+     - Met. Output conductance 0.18 to 0.26 % of Gm (``benches/cells/gm.sp``, tt, ``slow_cold``, ``fast_hot``). Butterworth deviation at most 0.26 dB.
    * - R17
      - The folding source and the cascode have no room at ``slow`` unless vcm is placed.
      - High
      - vcm set through an rppd tail drain resistor fed by the bias current, ``pcas`` from a folding source replica less an rppd drop, current sources widened to lower their Vdsat (design notes, item 9).
      - ``fold_margin``, ``cascode_margin`` and ``sink_margin`` at the five corners, and the crossing runs.
-     - Met. Lowest folding margin 12.1 mV (``slow_cold``), lowest cascode margin 24.2 mV (``fast_hot``).
+     - Met. Lowest folding margin 12.0 mV (``slow_cold``), lowest cascode margin 24.4 mV (``fast_hot``).
    * - R18
      - The branch current starves the cascode at ``slow_cold``.
      - Medium
      - Branch current 4.8 uA at 27 C, four N units, 1.5 times the signal peak when cold.
      - Locked ``im3`` at ``slow_cold`` and the cascode's headroom row.
-     - Met (-49.6 dBc, cascode margin 151.8 mV at ``slow_cold``).
+     - Met (-49.6 dBc, cascode margin 151.7 mV at ``slow_cold``).
    * - R19
      - The offset budget left out the folding sources.
      - Medium
      - Every current source 300 um2 of gate or more, except the one folding unit a side on ``cmfb`` (70 um2, R2).
      - Locked ``offset_sigma`` row (30 samples at tt, ``slow`` and ``fast``, 1.08 V and 85 C).
-     - Met (at most 2.96 mV).
+     - Met (at most 2.40 mV).
+   * - R20
+     - The range ratio under mismatch compares two parts: ``ac`` measured each range on its own filter instance, so over 40 samples at ``slow`` the two cutoffs correlated by 0.011 and the ratio spread 0.4974 to 0.5039.
+     - High
+     - One instance in every bench that compares the ranges (``ac``, ``biquad_a``, ``biquad_b`` and the model's filter deck), with ``lo`` switched by ``alter`` between two AC analyses, which keeps the run's mismatch.
+     - ``cutoff_ratio_mismatch`` (30 samples at ``slow``) on one part in both ranges.
+     - Met. Ratio 0.49972 to 0.50009 over the 30 samples, and the two cutoffs correlate by 0.9993 (``signoff sim`` of ``ac`` at ``slow`` with 30 samples, revision 4a4b309).
+   * - R21
+     - The README and datasheet called the whole-filter figures extracted while signoff marked them met on the schematic, because biquad A, the bias and the leaf blocks were schematics.
+     - Medium
+     - Biquad A, the bias and the top are drawn (``layout/lavbiq.py``), each with its own configuration of kind analog, and every whole-filter bench simulates the extracted top. Every label follows signoff's status.
+     - Signoff's status of every row of ``signoff/lavbiq.toml``, and ``signoff/biquad_a.toml``, ``bias.toml`` and ``top.toml`` (zero DRC errors, LVS match, one row each).
+     - Met. Every row of ``signoff/lavbiq.toml`` is marked met on the extracted netlist, and the four block configurations pass.
+   * - R22
+     - CI took 35 min 56 s against its aim of 30, and the model bench 22.3 to 28.0 CPU minutes a corner against its budget of 10, with 30 of 40 decks at ``fast_hot`` falling back to the transient operating point.
+     - Medium
+     - The time was traced to model-card expansion that grows faster than the deck, nodeset checks that grow with its square, and a second operating point in every ``ac``. One bias group a deck with both ranges, true DC nodesets with the bank plates, sweeps only where the fit needs them, and a 10 pA current test (design notes, section 4, items 10 and 11).
+     - The bench's ``cpu_min``, ``stepped_op_decks`` and ``transient_op_decks``, and the CI wall time in the README.
+     - Met. 8.4 to 9.7 CPU minutes a corner, no deck on the transient fallback (one at ``fast_hot`` on gmin stepping), and 24 min 29 s for the whole of CI.
+   * - R23
+     - The model's range ratio was 1.15 % low at ``slow_cold`` (0.4912 against 0.4969), because the scaling of A from B carried a Gm-proportional loss and not the bank's own loss.
+     - Medium
+     - The lossy biquad equations carry the bank's loss tangent, taken from each sample of B in both ranges, and the sections are fitted to 10 dB below their DC gain (design notes, section 4, item 12).
+     - Project row ``model_ratio_error`` (0.3 % or less at every corner), and a known-answer test of the scaling with a given bank loss.
+     - Met. 0.009 to 0.10 % over the five corners, the most at ``slow_cold``.
    * - C1
      - With the two banks of each biquad exchanged, the high range is unchanged and the low range peaks by about 2 dB, and no row catches it.
      - Medium
      - ``ac`` prints the largest deviation from a fourth-order Butterworth response in each range, held to 0.5 dB at every corner (rows ``butterworth_high`` and ``butterworth_low``).
      - ``ac``, and the mismatch twins at ``slow``. The exchanged banks were simulated once at tt on a copy of the first cut's cells: ratio 0.482, low-range deviation 2.0 dB.
-     - Met (at most 0.19 dB).
+     - Met (at most 0.26 dB at ``fast``).
 
 2. Runs outside CI
 ==================
 
-Each block's shortest bench (``benches/cells/bias.sp``, ``gm.sp``, ``capbank.sp``) and the whole filter's ``ac``, ``twotone``, ``twotone_lo`` and ``startup`` were run once at the five crossings below with ``signoff sim`` on a scratch configuration that includes ``signoff/lavbiq.toml`` and adds the crossings as corners. The whole-filter runs were made with biquad B extracted, the block benches are schematic. ``ss_hv_cold`` takes wcs passives, as the ``slow`` corner does.
+Each block's shortest bench (``benches/cells/bias.sp``, ``gm.sp``, ``capbank.sp``) and the whole filter's ``ac``, ``twotone``, ``twotone_lo`` and ``startup`` were first run once at the five crossings below with ``signoff sim`` on a scratch configuration that includes ``signoff/lavbiq.toml`` and adds the crossings as corners. The whole-filter runs were made with biquad B extracted, the block benches are schematic. ``ss_hv_cold`` takes wcs passives, as the ``slow`` corner does.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +316,36 @@ The block benches gave the figures below at the same crossings (schematic).
      - 0.42
 
 Two misses were met on the way and mended, both kept as rows: the cascode headroom at ``ss_bcs_hot`` (-11.7 mV before the rebalance of design notes item 9, now 17.0 mV under ``cascode_margin`` at every corner), and the low-range deviation at ``slow_cold`` (design notes, item 6, under ``butterworth_low``). No block stopped working at a crossing. The bank's loss angle with a plate 95 mV below vcm is 4.9 deg at ``ss_hv_cold`` (design notes, section 4).
+
+Once the whole filter was drawn, the two crossings with the least margin were run again on the extracted top, ``ss_hv_cold`` (the lowest IM3) and ``ss_bcs_cold`` (the lowest folding headroom), with the same four benches and ``signoff sim`` on revision 04aa6b9 (the netlists of the CI run). Their figures are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hv_cold
+     - ss_bcs_cold
+   * - High-range -3 dB frequency (kHz)
+     - 163.6
+     - 236.0
+   * - Cutoff ratio
+     - 0.4975
+     - 0.4985
+   * - Butterworth deviation, high and low range (dB)
+     - 0.06, 0.03
+     - 0.23, 0.12
+   * - IM3, high and low range (dBc)
+     - -50.3, -49.6
+     - -55.3, -55.1
+   * - Passband gain, worse tone (dB)
+     - -0.52
+     - -0.39
+   * - Lowest headroom: tail, folding source, cascode, sink (mV)
+     - 20.4, 24.3, 156.3, 48.3
+     - 22.2, 11.8, 165.6, 52.6
+   * - Start-up, worse ramp (us), and start-up leg (% of core)
+     - 26.8, 0.00003
+     - 23.3, 0.00002
+
+Every figure holds its row. Against the runs with only biquad B extracted, the cutoffs moved by 0.4 kHz or less, the ratios by 0.0002, IM3 by 0.1 dB, each headroom by 0.1 mV and the start-up by 0.7 us or less. The Butterworth deviation at ``ss_bcs_cold`` rose from 0.16 and 0.07 dB to 0.23 and 0.12 dB (design notes, section 5, item 2).
+

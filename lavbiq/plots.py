@@ -5,7 +5,7 @@
 tt, and the model's cutoff distribution against the transistor filter's
 mismatch samples at slow.
 
-    python3 -m lavbiq.plots [build folder] [output folder]
+    python3 -m lavbiq.plots [build folder] [output folder] [typical] [slow]
 """
 
 import sys
@@ -109,14 +109,20 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     build = Path(argv[0] if argv else "build/signoff")
     out = Path(argv[1] if len(argv) > 1 else "build/plots")
+    views = argv[2:] or ["typical"]
+    unknown = set(views) - {"typical", "slow"}
+    if unknown:
+        raise SystemExit(f"plots: no view named {', '.join(sorted(unknown))}; the views are typical and slow")
     out.mkdir(parents=True, exist_ok=True)
-    response_plot(build / RUNS["ac"], out / "response.png")
-    spectrum_plot(build / RUNS["twotone"], WINDOWS["twotone"], out / "twotone.png",
-                  "Output spectrum, 95 and 100 kHz at 80 mV each, high range (whole filter extracted, tt)")
-    spectrum_plot(build / RUNS["twotone_lo"], WINDOWS["twotone_lo"], out / "twotone_lo.png",
-                  "Output spectrum, 47.5 and 50 kHz at 80 mV each, low range (whole filter extracted, tt)")
-    names = ["response", "twotone", "twotone_lo"]
-    if (build / SLOW["model"]).exists():
+    names = []
+    if "typical" in views:
+        response_plot(build / RUNS["ac"], out / "response.png")
+        spectrum_plot(build / RUNS["twotone"], WINDOWS["twotone"], out / "twotone.png",
+                      "Output spectrum, 95 and 100 kHz at 80 mV each, high range (whole filter extracted, tt)")
+        spectrum_plot(build / RUNS["twotone_lo"], WINDOWS["twotone_lo"], out / "twotone_lo.png",
+                      "Output spectrum, 47.5 and 50 kHz at 80 mV each, low range (whole filter extracted, tt)")
+        names += ["response", "twotone", "twotone_lo"]
+    if "slow" in views:
         distribution_plot(build, out / "cutoff_slow.png")
         names.append("cutoff_slow")
     for name in names:
