@@ -364,7 +364,7 @@ The model's figures at the five corners are given in the table below. They come 
 
 The yield counts the per-part limits of the specification (high-range cutoff, cutoff ratio, IM3). Offset and noise are reported beside it and are not counted. At ``slow``, the corner of the binding yield row, every bootstrapped filter passes, because the cutoff is more than 13 sigma above 150 kHz and IM3 is 18 dB under its limit. At ``fast`` the short test's cutoff reading, a Butterworth formula applied to one tone at 200 kHz, reads 64 of 20,000 good parts above the 248.5 kHz test limit (overkill 0.32 %), and 15 stages fall outside the IM3 grid and take its edge value. The model's offset sigma is that of the bootstrapped filters' output at each corner's own supply and temperature, while the filter's offset bench reads 2.36 to 2.40 mV over 30 samples at 1.08 V and 85 C (section 4).
 
-``make yield`` was run on revision d95c6f6 (the bench of the CI run above), at ``slow`` with 1000 samples and six workers, on a machine with nothing else running. Its figures (model) were: cutoff 155.01 kHz against 155.02 kHz for the transistor filter (error 0.006 %), cutoff sigma 0.37 kHz, ratio 0.4996, yield 100 % (lower end and point), yield loss, overkill and defect level 0, Cp 45.4, Cpk 4.54, IM3 median -58.8 dBc, offset sigma 2.77 mV, 2 of 40,000 stages outside the IM3 grid, no deck fell back to the transient operating point, 141 CPU minutes and 27 minutes of wall time. Nothing failed. An earlier run on revision 5e2fa86, whose decks found their operating points by gmin stepping, gave the same figures within 0.2 dB of IM3.
+``make yield`` was run on revision 866f8a5, whose cells, layout and model bench are those of the CI run, at ``slow`` with 1000 samples and six workers, on a machine with nothing else running. Its figures (model) were: cutoff 155.42 kHz against 155.48 kHz for the extracted filter (error 0.039 %), cutoff sigma 0.38 kHz, ratio 0.4998 against 0.4999 (error 0.014 %), yield 100 % (lower end and point), yield loss, overkill and defect level 0, Cp 44.1, Cpk 4.78, IM3 median -58.8 dBc, offset sigma 2.71 mV, no stage outside the IM3 grid, no deck on gmin stepping or the transient fallback, 25.2 CPU minutes and 4 min 50 s of wall time. Nothing failed.
 
 7. Layout
 =========
