@@ -148,7 +148,7 @@ Each item below was met while biquad A, the bias and the top were drawn and ever
 6. Open points
 ==============
 
-- The bank switches are close to their threshold at ``slow_cold`` when a plate swings 95 mV below vcm (section 3). The low-range IM3 there is -48.7 dBc (schematic, ``signoff sim`` by hand), against -59.0 dBc at tt with biquad B extracted in CI, and it is run only outside CI.
+- The bank switches are close to their threshold at ``slow_cold`` when a plate swings 95 mV below vcm (section 3). The low-range IM3 there is -48.7 dBc (schematic, ``signoff sim`` by hand), against -59.0 dBc at tt on the extracted top in CI, and it is run only outside CI.
 - vcm runs from 0.446 V (``fast``) to 0.559 V (``slow``), 0.504 V at tt, and from 0.43 to 0.59 V at the crossings (schematic, ``benches/cells/bias.sp`` through ``signoff sim``). The headroom left at 1.08 V and 85 C is 24 to 55 mV in each stack (extracted, CI run), so a larger signal or a lower supply has little room.
 - The folding margin is lowest when cold (12 mV at ``slow_cold``), because the ``pcas`` drop follows the bias current, which is lowest there.
 - The headroom, start-up and stability benches probe the extracted top through the names of its inner nets (``benches/headroom.py``, ``benches/startup.sp``, ``benches/stability.py``), and ``benches/nets.py`` fails a run that names a net the netlist lacks.
