@@ -43,7 +43,7 @@ def response(frequency, gm, c1, c2, g1=0.0, g2=0.0):
 def parameters(gm, c1, c2, g1=0.0, g2=0.0, tangent=0.0):
     """(K, f0 in Hz, Q) of the lossy biquad, with the banks' loss tangent at the pole."""
     constant = gm * gm + g1 * (gm + g2)
-    omega = math.sqrt(constant / (c1 * c2))
+    omega = np.sqrt(constant / (c1 * c2))
     damping = (gm + g2) / c2 + g1 / c1 + omega * tangent
     return gm * gm / constant, omega / (2 * math.pi), omega / damping
 

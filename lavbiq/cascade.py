@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .biquad import BUTTERWORTH_Q, capacitors
+from .biquad import BUTTERWORTH_Q, capacitors, parameters
 from .measure import MeasurementError
 
 # Node loss as a fraction of gm that the capacitors were sized for at tt
@@ -79,15 +79,23 @@ def node_rates(k, f0, q):
     return product / v, v, loss
 
 
+def scaled(u, v, loss, s1, s2, tangent=0.0):
+    """(f0, Q) of biquads of node rates u and v with C1 times s1 and C2 times s2.
+
+    The lossy biquad equations with gm of 1, so C1 = 1/u, C2 = 1/v and each
+    node loss is loss.
+    """
+    _, f0, quality = parameters(1.0, s1 / u, s2 / v, loss, loss, tangent)
+    return f0, quality
+
+
 def scale_biquad(k, f0, q, s1=S1, s2=S2):
     """(K, f0, Q) of the biquad with C1 times s1 and C2 times s2, equal loss at both nodes.
 
     Analog Statistical Design for Manufacturability Using Linear and Nonlinear Response, Section V, equation 6 (lossy).
     """
     u, v, loss = node_rates(k, f0, q)
-    u, v = u / s1, v / s2
-    omega = np.sqrt(u * v / np.asarray(k, dtype=float))
-    return np.asarray(k, dtype=float), omega / (2 * math.pi), omega / (v * (1 + loss) + u * loss)
+    return (np.asarray(k, dtype=float), *scaled(u, v, loss, s1, s2))
 
 
 def bank_tangent(high, low):
@@ -117,10 +125,7 @@ def scale_low_range(high, low, s1=S1, s2=S2):
     1/Q, as it does in every biquad of the filter.
     """
     u, v, tangent, loss = bank_tangent(high, low)
-    u, v = u / s1, v / s2
-    omega = np.sqrt(u * v * (1 + loss * (1 + loss)))
-    quality = omega / (v * (1 + loss) + u * loss + omega * tangent)
-    return np.asarray(low[0], dtype=float), omega / (2 * math.pi), quality
+    return (np.asarray(low[0], dtype=float), *scaled(u, v, loss, s1, s2, tangent))
 
 
 # ----------------------------------------------------------------------
