@@ -157,13 +157,13 @@ The figures below come from ``signoff run signoff/lavbiq.toml`` inside the ``.ci
      - 179
      - tt only
      - none
-     - extracted, ``make linearity``
+     - extracted, ``make linearity`` (section 5)
    * - Dynamic range (dB)
      - one tone at that level against the output noise
      - 56.7
      - tt only
      - none
-     - extracted, ``make linearity``
+     - extracted, ``make linearity`` (section 5)
    * - Common-mode reference vcm (V)
      -
      - 0.504
@@ -192,7 +192,7 @@ The output spectra of the two-tone tests in both ranges at tt are shown below (e
 
 .. image:: twotone_lo.png
 
-IM3 in the high range against the level of each tone at tt is shown below (extracted, ``make linearity`` on revision 04aa6b9, the cells and layout of the CI run). IM3 is -58.9 dBc at 80 mV, -46.4 dBc at 160 mV and -23.7 dBc at 240 mV peak each. It rises faster than the 2 dB per dB of a third-order term above 160 mV, because the tails of the transconductors leave saturation at the signal peaks there (the ``twotone`` bench at 160 mV reads -15.6 mV of tail headroom). The -40 dBc level, 179 mV peak each, is read on the segment between 160 and 240 mV. One tone of that level gives 0.169 V peak at the output, 56.7 dB above the integrated output noise of 176.1 uV rms.
+IM3 in the high range against the level of each tone at tt is shown below (extracted, ``make linearity`` with the cells, layout and benches of revision 4a4b309, which gave the same figures to the printed digit as its first run on revision 04aa6b9). IM3 is -58.9 dBc at 80 mV, -46.4 dBc at 160 mV and -23.7 dBc at 240 mV peak each. It rises faster than the 2 dB per dB of a third-order term above 160 mV, because the tails of the transconductors leave saturation at the signal peaks there (the ``twotone`` bench at 160 mV reads -15.6 mV of tail headroom). The -40 dBc level, 179 mV peak each, is read on the segment between 160 and 240 mV. One tone of that level gives 0.169 V peak at the output, 56.7 dB above the integrated output noise of 176.1 uV rms.
 
 .. image:: linearity.png
 

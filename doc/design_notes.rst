@@ -126,7 +126,9 @@ Each item below was met while the model and its bench were built. Figures are fr
 
 11. **Newton failures at fast and fast_hot.** The former nodesets came from the end of a 40 us transient, with the start-up chain up to 77 mV and the extraction's floating nets 17 mV from their DC values. KLU keeps the pivot order that it chooses while the nodeset rows are held, and even the nominal group at ``fast_hot`` failed with it (219 steps, then the transient) where the default solver took 14 steps. A Newton operating point of the nominal group, from that transient state (``benches/model_nominal.sp``), now gives the nodesets: every named net and the bank plates. Without the plates the high range could not turn the banks off at ``fast``, and with the switch drive ``lob`` among them the low range failed there, so ``lob`` is left out. At ``fast_hot`` 12 of 100 decks still failed, with node voltages converged to about 2 uV and only the 1 pA current test failing, most likely in the 70 kohm rppd segments (inferred, not found by device). A current test of 10 pA converged all of them in 14 to 26 steps, and on a deck that converged either way it changed offsets by under 1 nV and K and pole frequency by under 3e-8. No deck falls back at any corner now (``stepped_op_decks`` and ``transient_op_decks`` of 0), and the bench takes 7.1 to 7.9 CPU minutes a corner (``signoff sim`` of the model bench at each corner, revision 4f0f188, biquad A and the top from their schematics). With both biquads and the top taken from their extractions it took 8.1 at tt (revision 4a4b309).
 
-12. **Model range ratio 1.15 % low at slow_cold (design review R23).** Two causes were found. The section fits ran to 20 dB below the DC gain, and cascading the filter's own sections fitted that way missed its ratio by 0.42 % at ``slow_cold`` and its cutoff by up to 0.21 %. Fitted to 10 dB they agree within 0.04 % and 0.03 %. The second cause is item 7: the bank's loss does not follow Gm. The lossy biquad equations (``lavbiq/biquad.py``) now carry the bank's loss tangent, which adds tan(d) to 1/Q and leaves K as it is, and the tangent is taken from each biquad B sample's two ranges, with the n1 bank doubling C1. The scaled A matches the analytic A to 1e-9 in its test, where the former scaling puts Q about 0.86 tan(d) low. Two other bank models, a common bank ratio and a loss that keeps its shift of the pole, reached 0.28 % at ``slow`` and +0.32 % at ``slow_cold``. The model's ratio now lies within 0.16 % of the transistor filter's at every corner (row ``model_ratio_error``, 0.3 % or less).
+12. **Model range ratio 1.15 % low at slow_cold (design review R23).** Two causes were found. The section fits ran to 20 dB below the DC gain, and cascading the filter's own sections fitted that way missed its ratio by 0.42 % at ``slow_cold`` and its cutoff by up to 0.21 %. Fitted to 10 dB they agree within 0.04 % and 0.03 %. The second cause is item 7: the bank's loss does not follow Gm. The lossy biquad equations (``lavbiq/biquad.py``) now carry the bank's loss tangent, which adds tan(d) to 1/Q and leaves K as it is, and the tangent is taken from each biquad B sample's two ranges, with the n1 bank doubling C1. The scaled A matches the analytic A to 1e-9 in its test, where the former scaling puts Q about 0.86 tan(d) low. Two other bank models, a common bank ratio and a loss that keeps its shift of the pole, reached 0.28 % at ``slow`` and +0.32 % at ``slow_cold``. These figures are model against schematic top, from ``signoff sim`` of the model bench and from its decks run by hand during this work. The model's ratio lay within 0.16 % of the transistor filter's at every corner (revision 4f0f188), and within 0.10 % against the extracted top in the CI run of 4a4b309 (row ``model_ratio_error``, 0.3 % or less).
+
+13. **IM3 grid and filter deck at fast_hot and in the cutoff reading.** With two tone pairs shared by every row, 4212 bootstrapped stages fell off the grid at ``fast_hot``, so the heavy row (biquad B with more capacitance across its output) has its own lower pairs. The grid's operating points there had come from the transient fallback in the former bench too, and now come from gmin stepping, which moved the IM3 median from -59.30 to -59.12 dBc. The whole-filter deck's cutoff, read by linear interpolation, was 0.06 to 0.10 % low at 50 points a decade, so it now sweeps 200 points a decade (model bench runs at each corner, revision 4f0f188).
 
 5. Whole filter drawn
 =====================
@@ -144,6 +146,8 @@ Each item below was met while biquad A, the bias and the top were drawn and ever
 5. **A to B pair 367 um long in the first floor plan.** With the bias between the biquads, ``midp`` and ``midn`` moved A's section to 192.03 kHz and Q 0.5421. The bias now stands left of A, the pair runs 181 um, and A fits 192.35 kHz and Q 0.5412 on the extracted top. B fits 192.44 kHz and Q 1.3054, within one unit step of the arrays, so the capacitors were not tuned again.
 
 6. **The start-up fault does not leave the bias dead.** The planted fault gates the kick device from ``run``. The core starts during the ramp and, once ``run`` rises, the kick holds the mirror gate low, so the core runs away (49.7 uA at tt, vcm 1.17 V) and the common mode never settles. The ``startup`` row fails all the same, and the patch says so.
+
+7. **make plots stopped on a missing run.** ``make slow`` reran the ``ac`` bench at ``slow``, which empties the bench's run folder, so the typical response that ``make typical`` had simulated was gone when the plots were drawn, and ``lavbiq.plots`` stopped on the missing file. Each make target now draws its own plots right after its runs.
 
 6. Open points
 ==============

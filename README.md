@@ -107,11 +107,11 @@ The project needs these tools on the machine:
 - KLayout 0.30 with the kit's PCell library, which `make layout` loads through `KLAYOUT_PATH`.
 - Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs them).
 
-`.ci/run` installs what it uses and runs `make test`. The CI run of section 2 took 24 min 29 s of wall time on an 8-core machine, of which `make test` took 1465 s: about 2 min for the four block configurations, 1100 s for the rows of `signoff/lavbiq.toml` and 266 s for its two planted faults. The model bench took 8.4 to 9.7 CPU minutes a corner there, against its budget of 10.
+`.ci/run` installs what it uses and runs `make test`. The CI run of section 2 took 24 min 29 s of wall time on an 8-core machine, inside the aim of 30 min, of which `make test` took 1465 s: about 2 min for the four block configurations, 1100 s for the rows of `signoff/lavbiq.toml` and 266 s for its two planted faults. The model bench took 8.4 to 9.7 CPU minutes a corner there, against its budget of 10.
 
 ## 4. Status
 
-Every row of the specification and every row of the project is met at every corner on the extracted top, and `signoff/pending` is empty. The planted faults are caught: the start-up fault (`tests/faults/startup_kick_gate.patch`) by the `startup` row, the layout fault (`tests/faults/layout_mirror_half.patch`) by LVS of biquad B, and the model's fault (`tests/faults/bias_mirror_ratio.patch`, which draws the bias core's wide device with half its fingers, in the schematic and the layout) by `model_yield`, with a model yield of 0 % and a cutoff of 139.7 kHz at `slow`.
+Every row of the specification and every row of the project that is built is met at every corner on the extracted top. `signoff/pending` lists only the parts of the cutoff-tuning mode that are not built yet: the transconductor's trim bus, the tuning master, the tuned top, the tuning logic with its flow and planted fault, and the tuning bench with its rows. The planted faults are caught: the start-up fault (`tests/faults/startup_kick_gate.patch`) by the `startup` row, the layout fault (`tests/faults/layout_mirror_half.patch`) by LVS of biquad B, and the model's fault (`tests/faults/bias_mirror_ratio.patch`, which draws the bias core's wide device with half its fingers, in the schematic and the layout) by `model_yield`, with a model yield of 0 % and a cutoff of 139.7 kHz at `slow`.
 
 The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
 
