@@ -25,11 +25,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# The filter sits in the tuned top, whose own nets carry the bias lines to
+# the master, and vcm is a pin of the bench.
+TUNED = "xdut.xtuned"
+FILTER = f"{TUNED}.xfilter"
 CELL = "cells/lavbiq_gm.spice"
 BIQUADS = {"xa": "cells/lavbiq_biquad_a.spice", "xb": "cells/lavbiq_biquad_b.spice"}
 # Biquad ports as the top level names them
-TOP_PORTS = {"xa": {"inp": "inp", "inn": "inn", "outp": "xdut.midp", "outn": "xdut.midn"},
-             "xb": {"inp": "xdut.midp", "inn": "xdut.midn", "outp": "outp", "outn": "outn"}}
+TOP_PORTS = {"xa": {"inp": "inp", "inn": "inn", "outp": f"{FILTER}.midp", "outn": f"{FILTER}.midn"},
+             "xb": {"inp": f"{FILTER}.midp", "inn": f"{FILTER}.midn", "outp": "outp", "outn": "outn"}}
 BIAS = ("nbias", "pbias", "pcas", "ncas", "vcm")
 
 SINGLE = ("xm_tailp", "xm_tailn", "xm_inp", "xm_inn", "xm_foldp", "xm_foldn", "xm_foldcp", "xm_foldcn",
@@ -75,11 +79,11 @@ def node(biquad, cell, ports, connections, name):
     if name in ports:
         net = connections[ports.index(name)]
         if net in BIAS:
-            return f"xdut.{net}"
+            return "vcm" if net == "vcm" else f"{TUNED}.{net}"
         if net in TOP_PORTS[biquad]:
             return TOP_PORTS[biquad][net]
-        return f"xdut.{biquad}.{net}"
-    return f"xdut.{biquad}.{cell}.{name}"
+        return f"{FILTER}.{biquad}.{net}"
+    return f"{FILTER}.{biquad}.{cell}.{name}"
 
 
 def replicas():

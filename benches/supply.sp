@@ -13,39 +13,53 @@ Lavbiq supply current in both ranges
 .include ../cells/lavbiq_biquad_a.spice
 .include ../cells/lavbiq_biquad_b.spice
 .include ../cells/lavbiq.spice
+.include ../cells/lavbiq_tune_master.spice
+.include ../cells/lavbiq_top.spice
 .param vdd=1.2
 
-vddhi vddhi 0 pwl(0 0 1u {vdd})
-vddlo vddlo 0 pwl(0 0 1u {vdd})
-vss   vss 0 0
+vdd vdd 0 pwl(0 0 1u {vdd})
+vss vss 0 0
 
 * ----------------------------------------------------------------------
-* High range
+* Default mode
 * ----------------------------------------------------------------------
-ecmhi  cmhi 0 vcmhi 0 1
-rinphi cmhi inphi 500
-rinnhi cmhi innhi 500
-xhi    vddhi vss inphi innhi outphi outnhi vss vcmhi lavbiq
-cldphi outphi vss 2p
-cldnhi outnhi vss 2p
+* rst_n low holds the logic's reset word, so the trim keeps the reset code
+* and the master is off, with no clock running.
+.model lavbiq_tune_logic d_cosim simulation="$ROOT/build/logic/lavbiq_tune_cosim.so"
+vclock clk_ref 0 0
+vreset rst_n   0 0
+vtune  tune    0 0
 
-* ----------------------------------------------------------------------
-* Low range
-* ----------------------------------------------------------------------
-ecmlo  cmlo 0 vcmlo 0 1
-rinplo cmlo inplo 500
-rinnlo cmlo innlo 500
-xlo    vddlo vss inplo innlo outplo outnlo vddlo vcmlo lavbiq
-cldplo outplo vss 2p
-cldnlo outnlo vss 2p
+* One part, the high range to 100 us and the low range after it, because
+* the co-simulated logic can be placed only once in a deck
+vlo  lo 0 pwl(0 0 100u 0 100.01u {vdd})
+ecm  cm 0 vcm 0 1
+rinp cm inp 500
+rinn cm inn 500
+xdut vdd vss inp inn outp outn lo vcm clk_ref rst_n tune done trim0 trim1 trim2 trim3 trim4 trim5 trim6 lavbiq_top
+cldp outp vss 2p
+cldn outn vss 2p
 
 .control
 set num_threads=1
-tran 0.1u 100u uic
-meas tran idd_hi avg i(vddhi) from=80u to=100u
-meas tran idd_lo avg i(vddlo) from=80u to=100u
+tran 0.1u 200u uic
+meas tran idd_hi avg i(vdd) from=80u to=100u
+meas tran idd_lo avg i(vdd) from=180u to=200u
 let idd_hi_ua = -idd_hi * 1e6
 let idd_lo_ua = -idd_lo * 1e6
 print idd_hi_ua idd_lo_ua
+
+* trim gates against their rails over the run
+let rail = 0 * v(outp)
+foreach bit 0 1 2 3 4 5 6
+  let gate = v(xdut.xtuned.trimb{$bit})
+  let low = abs(gate)
+  let high = abs(v(vdd) - gate)
+  let off = (low + high - abs(low - high)) / 2
+  let rail = (rail + off + abs(rail - off)) / 2
+end
+meas tran trim_rail max rail from=5u to=200u
+let trim_rail_mv = trim_rail * 1e3
+print trim_rail_mv
 .endc
 .end

@@ -13,6 +13,8 @@ Lavbiq two-tone intermodulation, low range
 .include ../cells/lavbiq_biquad_a.spice
 .include ../cells/lavbiq_biquad_b.spice
 .include ../cells/lavbiq.spice
+.include ../cells/lavbiq_tune_master.spice
+.include ../cells/lavbiq_top.spice
 .param vdd=1.2
 
 vdd vdd 0 {vdd}
@@ -29,7 +31,17 @@ vinn2 sn  sn1 sin(0 -40m 50k)
 rinp  sp inp 500
 rinn  sn inn 500
 
-xdut  vdd vss inp inn outp outn vdd vcm lavbiq
+* ----------------------------------------------------------------------
+* Default mode
+* ----------------------------------------------------------------------
+* rst_n low holds the logic's reset word, so the trim keeps the reset code
+* and the master is off, with no clock running.
+.model lavbiq_tune_logic d_cosim simulation="$ROOT/build/logic/lavbiq_tune_cosim.so"
+vclock clk_ref 0 0
+vreset rst_n   0 0
+vtune  tune    0 0
+
+xdut  vdd vss inp inn outp outn vdd vcm clk_ref rst_n tune done trim0 trim1 trim2 trim3 trim4 trim5 trim6 lavbiq_top
 cldp  outp vss 2p
 cldn  outn vss 2p
 
@@ -40,5 +52,18 @@ set num_threads=1
 tran 40n 480u 0 40n
 let vout = v(outp)-v(outn)
 wrdata twotone.txt vout
+
+* trim gates against their rails over the run
+let rail = 0 * v(outp)
+foreach bit 0 1 2 3 4 5 6
+  let gate = v(xdut.xtuned.trimb{$bit})
+  let low = abs(gate)
+  let high = abs(v(vdd) - gate)
+  let off = (low + high - abs(low - high)) / 2
+  let rail = (rail + off + abs(rail - off)) / 2
+end
+meas tran trim_rail max rail from=80u to=480u
+let trim_rail_mv = trim_rail * 1e3
+print trim_rail_mv
 .endc
 .end
