@@ -13,7 +13,8 @@ xbias vdd vss nbias pbias pcas ncas vcm lavbiq_bias
 ecm   cm 0 vcm 0 1
 vin   inp cm dc 0 ac 1
 rcm   inn cm 0.001
-xb    vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm lavbiq_biquad_b
+* Trim bus at the reset code 64, the default mode
+xb    vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm vdd vdd vdd vdd vdd vdd vss lavbiq_biquad_b
 clp   outp vss 2p
 cln   outn vss 2p
 

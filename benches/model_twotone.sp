@@ -25,7 +25,8 @@ vp1   inp tp  dc 0 ac 0.5     sin(0 40m {f1} 0 0 90)
 vp2   tp  cm  dc 0            sin(0 40m {f2} 0 0 90)
 vn1   inn tn  dc 0 ac 0.5 180 sin(0 40m {f1} 0 0 270)
 vn2   tn  cm  dc 0            sin(0 40m {f2} 0 0 270)
-xq    vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm lavbiq_biquad_a
+* Trim bus at the reset code 64, the default mode
+xq    vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm vdd vdd vdd vdd vdd vdd vss lavbiq_biquad_a
 .ends lavbiq_point_a
 
 * Row 1, biquad B (Q 1.31) with the sampling loads
@@ -36,7 +37,7 @@ vp1   inp tp  dc 0 ac 0.5     sin(0 40m {f1} 0 0 90)
 vp2   tp  cm  dc 0            sin(0 40m {f2} 0 0 90)
 vn1   inn tn  dc 0 ac 0.5 180 sin(0 40m {f1} 0 0 270)
 vn2   tn  cm  dc 0            sin(0 40m {f2} 0 0 270)
-xq    vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm lavbiq_biquad_b
+xq    vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm vdd vdd vdd vdd vdd vdd vss lavbiq_biquad_b
 clp   outp vss 2p
 cln   outn vss 2p
 .ends lavbiq_point_b
@@ -50,7 +51,7 @@ vp1   inp tp  dc 0 ac 0.5     sin(0 40m {f1} 0 0 90)
 vp2   tp  cm  dc 0            sin(0 40m {f2} 0 0 90)
 vn1   inn tn  dc 0 ac 0.5 180 sin(0 40m {f1} 0 0 270)
 vn2   tn  cm  dc 0            sin(0 40m {f2} 0 0 270)
-xq    vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm lavbiq_biquad_b
+xq    vdd vss inp inn outp outn vss nbias pbias pcas ncas vcm vdd vdd vdd vdd vdd vdd vss lavbiq_biquad_b
 xcp   outp outn cap_cmim w=21u l=21u
 xcn   outn outp cap_cmim w=21u l=21u
 clp   outp vss 2p

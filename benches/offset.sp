@@ -24,7 +24,8 @@ ecm  cm 0 vcm 0 1
 rinp cm inp 500
 rinn cm inn 500
 
-xdut vdd vss inp inn outp outn vss vcm lavbiq
+* Trim bus at the reset code 64, the default mode
+xdut vdd vss inp inn outp outn vss vcm vdd vdd vdd vdd vdd vdd vss lavbiq
 cldp outp vss 2p
 cldn outn vss 2p
 

@@ -26,7 +26,8 @@ vcm_step cm cmbase pwl(0 0 60u 0 60.1u {cmstep})
 rinp cm inp 500
 rinn cm inn 500
 
-xdut vdd vss inp inn outp outn vss vcm lavbiq
+* Trim bus at the reset code 64, the default mode
+xdut vdd vss inp inn outp outn vss vcm vdd vdd vdd vdd vdd vdd vss lavbiq
 cldp outp vss 2p
 cldn outn vss 2p
 

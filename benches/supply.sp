@@ -25,7 +25,8 @@ vss   vss 0 0
 ecmhi  cmhi 0 vcmhi 0 1
 rinphi cmhi inphi 500
 rinnhi cmhi innhi 500
-xhi    vddhi vss inphi innhi outphi outnhi vss vcmhi lavbiq
+* Trim bus at the reset code 64, the default mode
+xhi    vddhi vss inphi innhi outphi outnhi vss vcmhi vddhi vddhi vddhi vddhi vddhi vddhi vss lavbiq
 cldphi outphi vss 2p
 cldnhi outnhi vss 2p
 
@@ -35,7 +36,7 @@ cldnhi outnhi vss 2p
 ecmlo  cmlo 0 vcmlo 0 1
 rinplo cmlo inplo 500
 rinnlo cmlo innlo 500
-xlo    vddlo vss inplo innlo outplo outnlo vddlo vcmlo lavbiq
+xlo    vddlo vss inplo innlo outplo outnlo vddlo vcmlo vddlo vddlo vddlo vddlo vddlo vddlo vss lavbiq
 cldplo outplo vss 2p
 cldnlo outnlo vss 2p
 

@@ -32,7 +32,8 @@ vinn2 sn  sn1 sin(0 {-tone/2} 100k)
 rinp  sp inp 500
 rinn  sn inn 500
 
-xdut  vdd vss inp inn outp outn vss vcm lavbiq
+* Trim bus at the reset code 64, the default mode
+xdut  vdd vss inp inn outp outn vss vcm vdd vdd vdd vdd vdd vdd vss lavbiq
 cldp  outp vss 2p
 cldn  outn vss 2p
 

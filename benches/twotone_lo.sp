@@ -29,7 +29,8 @@ vinn2 sn  sn1 sin(0 -40m 50k)
 rinp  sp inp 500
 rinn  sn inn 500
 
-xdut  vdd vss inp inn outp outn vdd vcm lavbiq
+* Trim bus at the reset code 64, the default mode
+xdut  vdd vss inp inn outp outn vdd vcm vdd vdd vdd vdd vdd vdd vss lavbiq
 cldp  outp vss 2p
 cldn  outn vss 2p
 

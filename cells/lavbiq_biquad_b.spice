@@ -2,16 +2,16 @@
 * lavbiq_biquad_b.spice  Gm-C biquad, Q 1.307, output section
 * ----------------------------------------------------------------------
 
-.subckt lavbiq_biquad_b vdd vss inp inn outp outn lo nbias pbias pcas ncas vcm
+.subckt lavbiq_biquad_b vdd vss inp inn outp outn lo nbias pbias pcas ncas vcm trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6
 
 * ----------------------------------------------------------------------
 * Transconductors
 * ----------------------------------------------------------------------
 * Gm2 and Gm4 take their inputs crossed, so they feed back with inversion.
-xgm1 vdd vss inp  inn  n1p  n1n  cmfb1 nbias pbias pcas ncas lavbiq_gm
-xgm2 vdd vss outn outp n1p  n1n  cmfb1 nbias pbias pcas ncas lavbiq_gm
-xgm3 vdd vss n1p  n1n  outp outn cmfb2 nbias pbias pcas ncas lavbiq_gm
-xgm4 vdd vss outn outp outp outn cmfb2 nbias pbias pcas ncas lavbiq_gm
+xgm1 vdd vss inp  inn  n1p  n1n  cmfb1 nbias pbias pcas ncas trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6 lavbiq_gm
+xgm2 vdd vss outn outp n1p  n1n  cmfb1 nbias pbias pcas ncas trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6 lavbiq_gm
+xgm3 vdd vss n1p  n1n  outp outn cmfb2 nbias pbias pcas ncas trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6 lavbiq_gm
+xgm4 vdd vss outn outp outp outn cmfb2 nbias pbias pcas ncas trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6 lavbiq_gm
 
 * ----------------------------------------------------------------------
 * Common-mode feedback

@@ -38,24 +38,25 @@ esop        sop     vcmb    so      0   1
 eson        son     vcmb    so      0   -1
 
 * ---- Gm and output conductance, outputs held ---------------------------------
-xheld       vdd 0 acp acn hp hn pbias nbias pbias pcas ncas lavbiq_gm
+* Trim bus at the reset code 64, the default mode
+xheld       vdd 0 acp acn hp hn pbias nbias pbias pcas ncas vdd vdd vdd vdd vdd vdd 0 lavbiq_gm
 vheldp      hp      vcmb    dc 0 ac 0
 vheldn      hn      vcmb    dc 0 ac 0
 
 * ---- two-tone output current, outputs held ------------------------------------
-xtones      vdd 0 tp tn qp qn pbias nbias pbias pcas ncas lavbiq_gm
+xtones      vdd 0 tp tn qp qn pbias nbias pbias pcas ncas vdd vdd vdd vdd vdd vdd 0 lavbiq_gm
 vtonep      qp      vcmb    0
 vtonen      qn      vcmb    0
 
 * ---- headroom, outputs driven with the swing ----------------------------------
 * The first cell sees its output rise with its input, the second the reverse.
-xswa        vdd 0 sip sin sop son pbias nbias pbias pcas ncas lavbiq_gm
-xswb        vdd 0 sin sip sop son pbias nbias pbias pcas ncas lavbiq_gm
+xswa        vdd 0 sip sin sop son pbias nbias pbias pcas ncas vdd vdd vdd vdd vdd vdd 0 lavbiq_gm
+xswb        vdd 0 sin sip sop son pbias nbias pbias pcas ncas vdd vdd vdd vdd vdd vdd 0 lavbiq_gm
 
 * ---- light node, Gm1 and Gm2 with CMFB -----------------------------------------
 * 1.0 pF of cap_cmim a side, and 50 fF for the next cell and wiring
-xgm1l       vddcell 0 vcmb vcmb lp ln cmfbl nbias pbias pcas ncas lavbiq_gm
-xgm2l       vdd     0 vcmb vcmb lp ln cmfbl nbias pbias pcas ncas lavbiq_gm
+xgm1l       vddcell 0 vcmb vcmb lp ln cmfbl nbias pbias pcas ncas vdd vdd vdd vdd vdd vdd 0 lavbiq_gm
+xgm2l       vdd     0 vcmb vcmb lp ln cmfbl nbias pbias pcas ncas vdd vdd vdd vdd vdd vdd 0 lavbiq_gm
 xcmfbl      vddcmfb 0 lp ln vcm cmfbdl nbias pcas lavbiq_cmfb
 xcaddp      lp      0       cap_cmim w=25.8u l=25.8u
 xcaddn      ln      0       cap_cmim w=25.8u l=25.8u
@@ -65,8 +66,8 @@ vinjl       cmfbl   cmfbdl  dc 0 ac 0
 iinjl       0       cmfbl   dc 0 ac 0
 
 * ---- heavy node, with the ADC sampling capacitors ---------------------------
-xgm1h       vdd 0 vcmb vcmb hvp hvn cmfbh nbias pbias pcas ncas lavbiq_gm
-xgm2h       vdd 0 vcmb vcmb hvp hvn cmfbh nbias pbias pcas ncas lavbiq_gm
+xgm1h       vdd 0 vcmb vcmb hvp hvn cmfbh nbias pbias pcas ncas vdd vdd vdd vdd vdd vdd 0 lavbiq_gm
+xgm2h       vdd 0 vcmb vcmb hvp hvn cmfbh nbias pbias pcas ncas vdd vdd vdd vdd vdd vdd 0 lavbiq_gm
 xcmfbh      vdd 0 hvp hvn vcm cmfbdh nbias pcas lavbiq_cmfb
 cadcp       hvp     0       2p
 cadcn       hvn     0       2p
