@@ -20,7 +20,7 @@ vinn  sn cm dc 0 ac 0.5 180
 rinp  sp inp 500
 rinn  sn inn 500
 * Trim bus at the reset code 64, the default mode
-xdut  vdd vss inp inn outp outn lo vcm vdd vdd vdd vdd vdd vdd vss lavbiq
+xdut  vdd vss inp inn outp outn lo vcm vdd vdd vdd vdd vdd vdd vss nbias pbias pcas ncas lavbiq
 cldp  outp vss 2p
 cldn  outn vss 2p
 

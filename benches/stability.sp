@@ -22,7 +22,7 @@ ecmhi  cmhi 0 vcmhi 0 1
 rinphi cmhi inphi 500
 rinnhi cmhi innhi 500
 * Trim bus at the reset code 64, the default mode
-xhi    vdd vss inphi innhi outphi outnhi vss vcmhi vdd vdd vdd vdd vdd vdd vss lavbiq_probed
+xhi    vdd vss inphi innhi outphi outnhi vss vcmhi vdd vdd vdd vdd vdd vdd vss nbiashi pbiashi pcashi ncashi lavbiq_probed
 cldphi outphi vss 2p
 cldnhi outnhi vss 2p
 
@@ -32,7 +32,7 @@ cldnhi outnhi vss 2p
 ecmlo  cmlo 0 vcmlo 0 1
 rinplo cmlo inplo 500
 rinnlo cmlo innlo 500
-xlo    vdd vss inplo innlo outplo outnlo vdd vcmlo vdd vdd vdd vdd vdd vdd vss lavbiq_probed
+xlo    vdd vss inplo innlo outplo outnlo vdd vcmlo vdd vdd vdd vdd vdd vdd vss nbiaslo pbiaslo pcaslo ncaslo lavbiq_probed
 cldplo outplo vss 2p
 cldnlo outnlo vss 2p
 
