@@ -52,7 +52,8 @@ xbufrst reset_m  reset  vdd vss sg13g2_buf_1
 xbufch  chop_m   chop   vdd vss sg13g2_buf_1
 xbufst  strobe_m strobe vdd vss sg13g2_buf_1
 
-xfilter vdd vss inp inn outp outn lo vcm trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6 lavbiq
+xfilter vdd vss inp inn outp outn lo vcm trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6
++       nbias pbias pcas ncas lavbiq
 xmaster vdd vss nbias pbias pcas ncas vcm trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6
 +       en_m reset_m chop_m strobe_m ready cmp lavbiq_tune_master
 
