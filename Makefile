@@ -72,6 +72,27 @@ signoff: layout
 	[ $$first -eq 0 ] && exit $$status || exit $$first
 
 # ----------------------------------------------------------------------
+# Tuning logic for ngspice co-simulation
+# ----------------------------------------------------------------------
+# A Verilator build that d_cosim loads. vlnggen ends with status 0 even when
+# Verilator or the compiler fails, so the library is removed first and must
+# exist afterwards.
+COSIM     := build/logic/lavbiq_tune_cosim.so
+COSIM_DIR := build/logic/cosim
+
+.PHONY: cosim
+cosim: $(COSIM)
+
+signoff: cosim
+
+$(COSIM): benches/lavbiq_tune_cosim.v logic/lavbiq_tune.sv
+	rm -rf $(COSIM_DIR) $@
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen $(CURDIR)/benches/lavbiq_tune_cosim.v $(CURDIR)/logic/lavbiq_tune.sv > vlnggen.log 2>&1
+	@test -f $(COSIM_DIR)/lavbiq_tune_cosim.so || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	cp $(COSIM_DIR)/lavbiq_tune_cosim.so $@
+
+# ----------------------------------------------------------------------
 # Long model run
 # ----------------------------------------------------------------------
 # The model bench at slow with 1000 biquad samples, with the short test
