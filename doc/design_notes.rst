@@ -137,7 +137,7 @@ Each item below was met while biquad A, the bias and the top were drawn and ever
 
 1. **Biquad A's pole 5 % low and Q 2.5 % high once extracted.** With the sizes tuned against its estimated wire loads, the drawn A fitted 182.76 kHz and Q 0.5547 (tt, section fit from the filter's input pins to ``midp - midn``, B extracted). The estimates were 160 and 106 fF a side, while the extraction found about 300 fF a side to ground at both nodes and 298 fF (n1) and 272 fF (output) across each pair. Two tuning passes from the section fits, with the lossy biquad equations, lowered C1 by 2.8 %, C2 by 10.1 %, bank 1 by 2.1 % and bank 2 by 3.4 %. A then fitted 192.40 kHz and Q 0.5411, with the low range at 96.198 kHz (ratio 0.49999).
 
-2. **Butterworth deviation up from 0.03 to 0.08 dB at tt, and to 0.26 dB at fast, with both sections on target.** The extracted source nodes of each transconductor carry 17 fF across the degeneration resistor and about 72 fF to ground a side, which moves the excess-phase cancellation of section 1, item 5. The cancellation capacitors were swept on the filter with both biquads extracted and the capacitor arrays left as tuned (``ac``, ``--samples 0``). The high-range deviation was 0.14 dB at tt and 0.33 dB at ``fast`` with 25 fF a side, 0.021 and 0.20 dB with 50 fF, and 0.066 and 0.125 dB with 65 fF. At 50 fF it rose at the hot and cold corners (0.17 dB at ``slow``, 0.13 dB at ``slow_cold``, 0.15 dB at ``fast_hot``, against 0.11, 0.06 and 0.08 dB with 37.5 fF), and 65 fF was not run there. A larger capacitor moves the pole and Q of both sections, so it would need both capacitor arrays tuned and drawn again. The 37.5 fF capacitors were kept, because every corner holds the project's row of 0.5 dB with 0.24 dB to spare, and the retune is an open point (section 6).
+2. **Butterworth deviation up from 0.03 to 0.08 dB at tt, and to 0.26 dB at fast, with both sections on target.** The extracted source nodes of each transconductor carry 17 fF across the degeneration resistor and about 72 fF to ground a side, which moves the excess-phase cancellation of section 1, item 5. The cancellation capacitors were swept on the filter with both biquads extracted and the capacitor arrays left as tuned (``ac``, ``--samples 0``). The high-range deviation was 0.14 dB at tt and 0.33 dB at ``fast`` with 25 fF a side, 0.021 and 0.20 dB with 50 fF, and 0.066 and 0.125 dB with 65 fF. At 50 fF it rose at the hot and cold corners (0.17 dB at ``slow``, 0.13 dB at ``slow_cold``, 0.15 dB at ``fast_hot``, against 0.11, 0.06 and 0.08 dB with 37.5 fF), and 65 fF was not run there. A larger capacitor moves the pole and Q of both sections, so it would need both capacitor arrays tuned and drawn again. The 37.5 fF capacitors were kept, because every corner holds the project's row of 0.5 dB with 0.24 dB to spare, and the retune is an open point (section 7).
 
 3. **Start-up probes lost in the extracted bias.** The extraction renumbers devices, so the ``startup`` bench could no longer read the currents of the core device, the kick device and the last pull-up by name. Each is now copied in the bench and driven at its original's node voltages, and the copy of the core device gave the real device's current to the printed digit at tt (schematic, 2.4067090 uA).
 
@@ -149,7 +149,16 @@ Each item below was met while biquad A, the bias and the top were drawn and ever
 
 7. **make plots stopped on a missing run.** ``make slow`` reran the ``ac`` bench at ``slow``, which empties the bench's run folder, so the typical response that ``make typical`` had simulated was gone when the plots were drawn, and ``lavbiq.plots`` stopped on the missing file. Each make target now draws its own plots right after its runs.
 
-6. Open points
+6. Tuning mode, first runs
+==========================
+
+The tuning mode of the architecture (trimmed transconductor, tuning master, tuning logic) is not part of this revision, and its parts stand in ``signoff/pending``. Its first co-simulation runs, made by hand with ngspice 45 on small decks of a few flops and bridges, met three limits of ``d_cosim`` that set how the logic joins the benches.
+
+1. **Icarus serves one analysis of a run.** With ``simulation="ivlng"`` the first analysis ran, and every later one printed "This VVP simulation has already run and can not be reused" and ran with no inputs and outputs. A transient after ``reset`` hung. The ``ac`` bench measures both ranges on one part with two analyses (design review R20), so the logic is co-simulated from a Verilator build (``ngspice vlnggen``), which served ``op``, ``ac``, ``noise`` and ``tran`` in one run. Note that vlnggen names its library after the first argument ending in ``.v`` and ignores ``.sv`` names, so the co-simulation wrapper is a ``.v`` file. Icarus stays the simulator of the logic's own testbench and reset test.
+2. **Every logic output is 0 at the operating point.** ``d_cosim`` sets its outputs to 0 when it starts and runs the Verilog only from the first transient step, so an operating point never sees the logic's reset state, and a combinational constant of 101 read 000 there. The logic's trim word is therefore the two's-complement offset of the code from the reset code 64, and every output of the logic is 0 in reset, so the all-zero state at the operating point is the default mode. A trim-gate row at the operating point then cannot show a clocked reset (design review R28), which only the Icarus reset test with the clock held still shows.
+3. **Two co-simulated instances crash ngspice.** Two instances of one Verilator library in one deck stopped ngspice with a segmentation fault. Every deck therefore holds one tuned top, and a bench that measured two parts (the supply current in both ranges) is to switch ``lo`` within one transient instead.
+
+7. Open points
 ==============
 
 - The bank switches are close to their threshold at ``slow_cold`` when a plate swings 95 mV below vcm (section 3). The low-range IM3 there is -48.7 dBc (schematic, ``signoff sim`` by hand), against -59.0 dBc at tt on the extracted top in CI, and it is run only outside CI.

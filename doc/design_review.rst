@@ -5,7 +5,7 @@ Lavbiq design review table
 1. Findings
 ===========
 
-The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and the plan was fixed (R1 to R10). A second reading of the plan added case C1. The first transistor cut was then reviewed and run at the crossings (R11 to R15), the revised transconductor was reviewed once more (R16 to R19), and the signed-off filter was read and run again (R20 to R23). Each finding is listed below with the case that fails, its severity, the fix, and the test or run that covers it. Status figures come from the ``signoff run`` of the five configurations inside the ``.ci/run`` of revision 4a4b309 that the README records, with the whole filter extracted, unless the entry names another run.
+The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and the plan was fixed (R1 to R10). A second reading of the plan added case C1. The first transistor cut was then reviewed and run at the crossings (R11 to R15), the revised transconductor was reviewed once more (R16 to R19), and the signed-off filter was read and run again (R20 to R23). The plan's cutoff tuning was reviewed before any of it was built (R24 to R28); those findings are open, because the tuning mode is not part of this revision. Each finding is listed below with the case that fails, its severity, the fix, and the test or run that covers it. Status figures come from the ``signoff run`` of the five configurations inside the ``.ci/run`` of revision 4a4b309 that the README records, with the whole filter extracted, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -155,6 +155,36 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The lossy biquad equations carry the bank's loss tangent, taken from each sample of B in both ranges, and the sections are fitted to 10 dB below their DC gain (design notes, section 4, item 12).
      - Project row ``model_ratio_error`` (0.3 % or less at every corner), and a known-answer test of the scaling with a given bank loss.
      - Met. 0.009 to 0.10 % over the five corners, the most at ``slow_cold``.
+   * - R24
+     - The replica's own input offset (about 1.5 mV sigma for one cell) becomes a Gm error of about 3 % sigma in the calibration, so a part at one sigma tunes to 194 kHz.
+     - High
+     - The replica's input taps and its connection to the integrating capacitor are reversed together halfway through each window.
+     - Tuned cutoff rows over 30 mismatch samples at ``slow`` (tuning bench).
+     - Open. The tuning mode is not built yet (``signoff/pending``: ``lavbiq_tune_master``, ``tune``).
+   * - R25
+     - The search truncates, an error of 0 to +1 code step, and the budget's sum of +/- 2.2 % did not close against rows of +/- 2 %.
+     - High
+     - The threshold half a step above the exact condition so the search rounds, seven bits and a redundant step, the node-loss shift centred at tt, the comparator's offset stored during reset, and rows of 195 to 205 kHz and 97 to 103 kHz with a stretch row at +/- 1 %.
+     - Tuned cutoff rows at every corner and over mismatch (tuning bench), and the logic's testbench (every target within half a step).
+     - Open. Not built yet (``signoff/pending``: ``tune_logic``, ``tune``).
+   * - R26
+     - Decisions taken while the bias is still starting set a wrong early bit that the search cannot undo (near 210 kHz or 239 kHz at ``fast``).
+     - High
+     - A wait counted in clock periods and gated by the master's bias-ready output, a redundant step, and the master powered down in its own current paths.
+     - The logic's testbench (a late bias-ready delays the first step) and the tuning bench, which starts from the supply ramp.
+     - Open. Not built yet (``signoff/pending``: ``tune_logic``, ``lavbiq_tune_master``, ``tune``).
+   * - R27
+     - A fixed window cannot serve a reference clock of 4 to 16 MHz: at 8 MHz the code ends at its end and the cutoff is 256 kHz at tt.
+     - High
+     - clk_ref is 4.000 MHz +/- 0.1 %, and the tolerance is budgeted.
+     - The tuning bench at 4 MHz, and the pin table of the datasheet.
+     - Open. Not built yet (``signoff/pending``: ``tune``, ``lavbiq_top``).
+   * - R28
+     - A reset that needs a clock leaves the default mode with an unknown code at the operating point of every bench, and random in silicon.
+     - High
+     - Every flop reset asynchronously and released through a two-flop synchroniser, the reset test run with the clock going and held still, and a row in the default-mode benches that reads the trim gates within 10 mV of their rails. The co-simulation shows every logic output at 0 at an operating point (design notes, section 6, item 2), so the reset word is all zeros and only the reset test with the clock held still shows the asynchronous reset.
+     - The logic's reset tests and the trim-gate rows.
+     - Open. Not built yet (``signoff/pending``: ``tune_logic``, ``lavbiq_top``).
    * - C1
      - With the two banks of each biquad exchanged, the high range is unchanged and the low range peaks by about 2 dB, and no row catches it.
      - Medium
