@@ -169,5 +169,6 @@ The tuning mode of the architecture (trimmed transconductor, tuning master, tuni
 - The model's IM3 grid is simulated on nominal biquads at each corner, so mismatch moves a sample's IM3 only through its Q and pole frequency. The model's IM3 spread is therefore narrower than the filter's would be. The yield's IM3 limit of -40 dBc lies about 19 dB from the model's median at ``slow``, so this does not move the yield there, but the model's IM3 figures are not a mismatch result.
 - The model reads each sample's offset at its operating point, not after its own start-up (section 4, item 3).
 - The IM3 grid's operating points at ``fast_hot`` still need up to about 2600 steps of gmin stepping, and the whole filter's there need it too.
+- The model bench has no margin on its CPU budget of 10 minutes a corner. It took 8.4 to 9.7 minutes in the CI run of 4a4b309 and 9.5 to 11.5 in the fresh-clone ``.ci/run`` of c149180 (10.5 at ``fast``, 11.5 at ``fast_hot``), with the same circuits and benches, and that run's whole CI took 29 min 16 s against the aim of 30.
 - Over the 30 mismatch samples of ``ac`` at ``slow`` the extracted filter's mean cutoff is 155.22 kHz, against its nominal 155.48 kHz (``make slow`` with the cells and benches of revision 4a4b309), a shift of 3.7 standard errors of 30 samples. The model's mean there equals its nominal (155.48 kHz from 200 samples), so the model does not show the shift. Its cause was not looked for.
 - ``benches/ac.sp`` reads each cutoff by linear interpolation at 100 points a decade. The model bench found that 50 points a decade read 0.06 to 0.10 % low, so ``ac`` is expected to read about 0.02 % low (not run).

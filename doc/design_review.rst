@@ -148,7 +148,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - Medium
      - The time was traced to model-card expansion that grows faster than the deck, nodeset checks that grow with its square, and a second operating point in every ``ac``. One bias group a deck with both ranges, true DC nodesets with the bank plates, sweeps only where the fit needs them, and a 10 pA current test (design notes, section 4, items 10 and 11).
      - The bench's ``cpu_min``, ``stepped_op_decks`` and ``transient_op_decks``, and the CI wall time in the README.
-     - Met. 8.4 to 9.7 CPU minutes a corner, no deck on the transient fallback (one at ``fast_hot`` on gmin stepping), and 24 min 29 s for the whole of CI.
+     - Met in the CI run: 8.4 to 9.7 CPU minutes a corner, no deck on the transient fallback (one at ``fast_hot`` on gmin stepping), and 24 min 29 s for the whole of CI. The fresh-clone ``.ci/run`` of revision c149180, with the same circuits and benches, took 9.5 to 11.5 CPU minutes a corner, over the budget at ``fast`` (10.5) and ``fast_hot`` (11.5), and 29 min 16 s for the whole of CI. The budget is not a row of signoff, so nothing failed, and the margin is an open point (design notes, section 7).
    * - R23
      - The model's range ratio was 1.15 % low at ``slow_cold`` (0.4912 against 0.4969), because the scaling of A from B carried a Gm-proportional loss and not the bank's own loss.
      - Medium

@@ -107,7 +107,7 @@ The project needs these tools on the machine:
 - KLayout 0.30 with the kit's PCell library, which `make layout` loads through `KLAYOUT_PATH`.
 - Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs them).
 
-`.ci/run` installs what it uses and runs `make test`. The CI run of section 2 took 24 min 29 s of wall time on an 8-core machine, inside the aim of 30 min, of which `make test` took 1465 s: about 2 min for the four block configurations, 1100 s for the rows of `signoff/lavbiq.toml` and 266 s for its two planted faults. The model bench took 8.4 to 9.7 CPU minutes a corner there, against its budget of 10.
+`.ci/run` installs what it uses and runs `make test`. The CI run of section 2 took 24 min 29 s of wall time on an 8-core machine, inside the aim of 30 min, of which `make test` took 1465 s: about 2 min for the four block configurations, 1100 s for the rows of `signoff/lavbiq.toml` and 266 s for its two planted faults. The model bench took 8.4 to 9.7 CPU minutes a corner there, against its budget of 10. The latest `.ci/run`, on a fresh clone of revision c149180 (which changed only documents since the CI run of section 2) with `../shared` beside it and an empty HOME, ended with exit 0 and SIGNOFF PASS for all five configurations. It took 29 min 16 s of wall time, inside the aim of 30 min by 44 s, of which `make test` took 1752 s. Its cutoffs, ratios, IM3, noise, supply current, Butterworth deviations, model cutoff errors and model yield equal those of section 2 to the printed digit. The model bench took 9.5 to 11.5 CPU minutes a corner there, over its budget of 10 at `fast` (10.5) and `fast_hot` (11.5).
 
 ## 4. Status
 
