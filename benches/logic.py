@@ -62,11 +62,14 @@ def figures(design, work):
     run(["iverilog", "-g2012", "-o", reset, RESET_TEST, design], work / "iverilog_reset.log")
 
     # Runs
-    main_counts = counts(run(["vvp", "-n", bench], work / "tb.log"), ["calibrations", "failures", "unknowns"])
+    main_counts = counts(run(["vvp", "-n", bench], work / "tb.log"),
+                         ["calibrations", "targets", "misses", "failures", "unknowns"])
     clocked = counts(run(["vvp", "-n", reset], work / "reset_clocked.log"), ["failures", "unknowns"])
     still = counts(run(["vvp", "-n", reset, "+still"], work / "reset_still.log"), ["failures", "unknowns"])
 
     return {"calibrations": main_counts["calibrations"],
+            "targets": main_counts["targets"],
+            "misses": main_counts["misses"],
             "failures": main_counts["failures"] + clocked["failures"] + still["failures"],
             "unknowns": main_counts["unknowns"],
             "reset_unknowns_clocked": clocked["unknowns"],

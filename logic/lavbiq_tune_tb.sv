@@ -70,10 +70,12 @@ module lavbiq_tune_tb;
   // ----------------------------------------------------------------------
   // Counts
   // ----------------------------------------------------------------------
-  int failures = 0;
-  int unknowns = 0;
-  int reported = 0;
+  int failures     = 0;
+  int unknowns     = 0;
+  int reported     = 0;
   int calibrations = 0;
+  int targets      = 0;
+  int misses       = 0;
 
   task automatic fail(input string what);
     failures++;
@@ -152,7 +154,7 @@ module lavbiq_tune_tb;
     logic [6:0] final_code;
     outputs_t   want, seen;
     int         first_step, last, done_edge, first_reset;
-    logic       done_low;
+    logic       done_low, missed;
 
     search(threshold, trials, final_code);
     first_step  = (ready_edge + 2 > START_EDGE + WAIT_PERIODS) ? ready_edge + 2 : START_EDGE + WAIT_PERIODS;
@@ -187,12 +189,19 @@ module lavbiq_tune_tb;
     if (ready_edge + 2 > START_EDGE + WAIT_PERIODS && first_reset != ready_edge + 2)
       fail($sformatf("first reset at edge %0d with ready seen at edge %0d", first_reset, ready_edge));
 
-    // Result
-    if (code !== 7'(rounded(threshold)))
+    // Result, against the rounding rule and against the target itself
+    targets++;
+    missed = 1'b0;
+    if (code !== 7'(rounded(threshold))) begin
+      missed = 1'b1;
       fail($sformatf("threshold %0.3f: code %0d, expected %0d", threshold, code, rounded(threshold)));
+    end
     if (threshold + 0.5 >= 0.0 && threshold + 0.5 <= 127.0
-        && (real'(code) - (threshold + 0.5) > 0.5 || (threshold + 0.5) - real'(code) > 0.5))
+        && (real'(code) - (threshold + 0.5) > 0.5 || (threshold + 0.5) - real'(code) > 0.5)) begin
+      missed = 1'b1;
       fail($sformatf("threshold %0.3f: code %0d more than half a step from the target", threshold, code));
+    end
+    if (missed) misses++;
   endtask
 
   // Request on a tune edge, half a period ahead of a clock edge
@@ -283,6 +292,8 @@ module lavbiq_tune_tb;
     check_cleared("after done");
 
     $display("calibrations = %0d", calibrations);
+    $display("targets = %0d", targets);
+    $display("misses = %0d", misses);
     $display("failures = %0d", failures);
     $display("unknowns = %0d", unknowns);
     $finish(0);
