@@ -11,7 +11,7 @@ CONFIG   := signoff/lavbiq.toml
 # ----------------------------------------------------------------------
 # Filter at typical, both ranges
 # ----------------------------------------------------------------------
-typical: layout
+typical: layout cosim
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) twotone --corner tt
 	signoff sim $(CONFIG) twotone_lo --corner tt
@@ -19,7 +19,7 @@ typical: layout
 
 # The model's cutoff distribution at slow against the transistor filter's
 # mismatch samples there
-slow: layout
+slow: layout cosim
 	signoff sim $(CONFIG) ac --corner slow --samples 30
 	signoff sim $(CONFIG) model --corner slow
 	$(PYTHON) -m lavbiq.plots build/signoff build/plots slow
@@ -35,7 +35,7 @@ plots: linearity typical slow
 
 # IM3 against tone level at tt, high range, and the dynamic range against
 # the output noise. The datasheet records the last run.
-linearity: layout
+linearity: layout cosim
 	-signoff sim $(CONFIG) twotone --corner tt --samples 0 --at tone=0.08,0.16,0.24
 	signoff sim $(CONFIG) noise --corner tt --samples 0
 	$(PYTHON) -m lavbiq.linearity build/signoff build/plots > build/linearity.txt; \
@@ -83,6 +83,7 @@ COSIM_DIR := build/logic/cosim
 .PHONY: cosim
 cosim: $(COSIM)
 
+# Every whole-filter bench loads the library, with the logic held in reset
 signoff: cosim
 
 $(COSIM): benches/lavbiq_tune_cosim.v logic/lavbiq_tune.sv
