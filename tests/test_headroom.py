@@ -42,14 +42,14 @@ def test_replicas_copy_the_sizes_of_the_cell():
 def test_inner_nets_use_schematic_names():
     ports, _ = headroom.devices()
     connections = headroom.cells("xb")["xgm3"]
-    assert headroom.node("xb", "xgm3", ports, connections, "sp") == "xdut.xb.xgm3.sp"
-    assert headroom.node("xa", "xgm3", ports, headroom.cells("xa")["xgm3"], "sp") == "xdut.xa.xgm3.sp"
-    assert headroom.node("xa", "xgm2", ports, headroom.cells("xa")["xgm2"], "foldn") == "xdut.xa.xgm2.foldn"
-    assert headroom.node("xa", "xgm2", ports, headroom.cells("xa")["xgm2"], "cmfb") == "xdut.xa.cmfb1"
-    assert headroom.node("xb", "xgm3", ports, connections, "inp") == "xdut.xb.n1p"
-    assert headroom.node("xb", "xgm1", ports, headroom.cells("xb")["xgm1"], "inp") == "xdut.midp"
+    assert headroom.node("xb", "xgm3", ports, connections, "sp") == "xdut.xtuned.xfilter.xb.xgm3.sp"
+    assert headroom.node("xa", "xgm3", ports, headroom.cells("xa")["xgm3"], "sp") == "xdut.xtuned.xfilter.xa.xgm3.sp"
+    assert headroom.node("xa", "xgm2", ports, headroom.cells("xa")["xgm2"], "foldn") == "xdut.xtuned.xfilter.xa.xgm2.foldn"
+    assert headroom.node("xa", "xgm2", ports, headroom.cells("xa")["xgm2"], "cmfb") == "xdut.xtuned.xfilter.xa.cmfb1"
+    assert headroom.node("xb", "xgm3", ports, connections, "inp") == "xdut.xtuned.xfilter.xb.n1p"
+    assert headroom.node("xb", "xgm1", ports, headroom.cells("xb")["xgm1"], "inp") == "xdut.xtuned.xfilter.midp"
     assert headroom.node("xb", "xgm4", ports, headroom.cells("xb")["xgm4"], "outp") == "outp"
-    assert headroom.node("xb", "xgm4", ports, connections, "pbias") == "xdut.pbias"
+    assert headroom.node("xb", "xgm4", ports, connections, "pbias") == "xdut.xtuned.pbias"
 
 
 def test_the_sink_sits_under_its_cascode():
