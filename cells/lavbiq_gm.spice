@@ -46,7 +46,7 @@ xr_fixn1    fn1    sn     vss         rppd         w=1u  l=24.47u
 
 * ---- trim switches ---------------------------------------------------------------
 * One switch a half segment, closed while its trimb line is high (code bit
-* at 0). The two across segment 0 stay under a third of it at every corner
+* at 0), with its drain on the outer node on both sides. The two across segment 0 stay under a third of it at every corner
 * (156 of 495 ohm at slow), and the width keeps the reset remainder small.
 xm_sw6p     tp7    trimb6 tp6    vss  sg13_lv_nmos w=24u l=0.13u ng=2
 xm_sw5p     tp6    trimb5 tp5    vss  sg13_lv_nmos w=24u l=0.13u ng=2
@@ -55,13 +55,13 @@ xm_sw3p     tp4    trimb3 tp3    vss  sg13_lv_nmos w=24u l=0.13u ng=2
 xm_sw2p     tp3    trimb2 tp2    vss  sg13_lv_nmos w=24u l=0.13u ng=2
 xm_sw1p     tp2    trimb1 tp1    vss  sg13_lv_nmos w=24u l=0.13u ng=2
 xm_sw0p     tp1    trimb0 mid    vss  sg13_lv_nmos w=24u l=0.13u ng=2
-xm_sw0n     mid    trimb0 tn1    vss  sg13_lv_nmos w=24u l=0.13u ng=2
-xm_sw1n     tn1    trimb1 tn2    vss  sg13_lv_nmos w=24u l=0.13u ng=2
-xm_sw2n     tn2    trimb2 tn3    vss  sg13_lv_nmos w=24u l=0.13u ng=2
-xm_sw3n     tn3    trimb3 tn4    vss  sg13_lv_nmos w=24u l=0.13u ng=2
-xm_sw4n     tn4    trimb4 tn5    vss  sg13_lv_nmos w=24u l=0.13u ng=2
-xm_sw5n     tn5    trimb5 tn6    vss  sg13_lv_nmos w=24u l=0.13u ng=2
-xm_sw6n     tn6    trimb6 tn7    vss  sg13_lv_nmos w=24u l=0.13u ng=2
+xm_sw0n     tn1    trimb0 mid    vss  sg13_lv_nmos w=24u l=0.13u ng=2
+xm_sw1n     tn2    trimb1 tn1    vss  sg13_lv_nmos w=24u l=0.13u ng=2
+xm_sw2n     tn3    trimb2 tn2    vss  sg13_lv_nmos w=24u l=0.13u ng=2
+xm_sw3n     tn4    trimb3 tn3    vss  sg13_lv_nmos w=24u l=0.13u ng=2
+xm_sw4n     tn5    trimb4 tn4    vss  sg13_lv_nmos w=24u l=0.13u ng=2
+xm_sw5n     tn6    trimb5 tn5    vss  sg13_lv_nmos w=24u l=0.13u ng=2
+xm_sw6n     tn7    trimb6 tn6    vss  sg13_lv_nmos w=24u l=0.13u ng=2
 
 * ---- excess-phase cancellation -------------------------------------------------
 * Two antiparallel halves of about 37.5 fF across the resistor. Their lead

@@ -70,9 +70,17 @@ CMFB_DEGENERATION_SEGMENTS = 4
 # with d for a dummy.
 GM_PAIR = (6.0, 3.0, 1)
 GM_PAIR_ORDER = "dabbaabbaabbad"
-GM_DEGENERATION = (1.0, 31.0)           # rppd w, l of one segment
-GM_DEGENERATION_SEGMENTS = 8
 GM_DEGENERATION_CAP = 37.55             # one square cap_cmim each way
+# Degeneration string, rppd w 1 um. Each half holds its fixed strips, the
+# two strips of segment 6 and segment 5 side by side, and segments 4 to 0
+# stacked in the slot next to the midpoint. Lengths as the schematic's.
+GM_STRING_FIXED = (24.47, 24.48, 24.48)                     # outer end first
+GM_STRING_SEGMENTS = (0.635, 1.425, 2.985, 6.105, 12.335, 24.79, 24.715)
+GM_STRIP_PITCH = 2.0
+GM_STACK_GAP = 1.2                      # heads of stacked strips 0.34 apart
+GM_SWITCH = (24.0, 0.13, 2)
+GM_SWITCH_GAP = 1.0
+TRIM_BITS = 7
 GM_TAIL = (10.0, 15.0, 1)
 GM_TAIL_ORDER = ("abbaab", "baabba")
 GM_SINK = (10.0, 15.0, 1)
@@ -791,7 +799,152 @@ def exits_up(cell, ports):
 # Transconductor
 # ======================================================================
 
-GM_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "cmfb", "nbias", "pbias", "pcas", "ncas")
+TRIM_PORTS = tuple(f"trimb{bit}" for bit in range(TRIM_BITS))
+GM_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "cmfb", "nbias", "pbias", "pcas", "ncas") + TRIM_PORTS
+
+
+def row_width(size, count, gap=1.4):
+    width, length, fingers = size
+    return count * active_width(length, fingers) + (count - 1) * gap
+
+
+def strip(cell, length, x, y):
+    """One rppd strip of the string. Returns the centres of its bottom and top heads."""
+    place(cell, pcell("rppd", w=1.0, l=length, b=0), x, y)
+    return (x + 0.5, y - 0.28), (x + 0.5, y + length + 0.28)
+
+
+def jumper(cell, first, second):
+    """Metal1 joining two heads of one height."""
+    (x1, y1), (x2, y2) = sorted((first, second))
+    rect(cell, "metal1", x1 - 0.48, min(y1, y2) - 0.15, x2 + 0.48, max(y1, y2) + 0.15)
+
+
+def degeneration_string(cell, centre, y0):
+    """The string in fourteen slots, mirrored about centre. Returns its end
+    heads {sp, sn}, a riser point on every switch node {net: (x, y)}, in the
+    order of the switch chain, and the top of the strips."""
+    fixed, segments = GM_STRING_FIXED, GM_STRING_SEGMENTS
+    stacked = segments[4::-1]
+    top = y0 + sum(stacked) + (len(stacked) - 1) * GM_STACK_GAP
+    ends, taps, mid = {}, {}, None
+    for side, sign in (("p", -1), ("n", 1)):
+        def slot(k):
+            """Left edge of slot k, counted from the outer end of this half."""
+            offset = (6 - k) * GM_STRIP_PITCH + 1.5
+            return centre - offset if sign < 0 else centre + offset - 1.0
+
+        def riser(x):
+            return x if sign < 0 else 2 * centre - x
+
+        # long strips, tops in line with the stack
+        heads = [strip(cell, length, slot(k), top - length)
+                 for k, length in enumerate(fixed + (segments[6], segments[6], segments[5]))]
+        ends["s" + side] = heads[0][0]
+        for k in range(1, 6):
+            jumper(cell, heads[k - 1][k % 2], heads[k][k % 2])
+        taps[f"t{side}7"] = (riser(centre - 7.5 * GM_STRIP_PITCH + 1.0), top + 0.28)
+        taps[f"t{side}6"] = (riser(centre - 5.5 * GM_STRIP_PITCH + 1.0), top + 0.28)
+
+        # stack, segment 4 at the bottom
+        x, y, stack = slot(6), y0, []
+        for length in stacked:
+            stack.append(strip(cell, length, x, y))
+            y += length + GM_STACK_GAP
+        for (_, lower), (upper, _) in zip(stack, stack[1:]):
+            jumper(cell, lower, upper)
+
+        # segment 5 down to the stack's foot
+        (x5, y5), (xs, ys) = heads[5][0], stack[0][0]
+        rect(cell, "metal1", min(x5, xs) - 0.48, y5 - 0.15, max(x5, xs) + 0.15, y5 + 0.15)
+        rect(cell, "metal1", xs - 0.15, ys - 0.15, xs + 0.15, y5 + 0.15)
+        taps[f"t{side}5"] = (riser(centre - 4.5 * GM_STRIP_PITCH + 1.0), y5)
+
+        # stack joints out over the long strips, each to its own riser
+        for bit, ((_, lower), (upper, _)) in zip((4, 3, 2, 1), zip(stack, stack[1:])):
+            x, y = riser(centre - (bit + 4.5) * GM_STRIP_PITCH + 0.5 + 1.5), (lower[1] + upper[1]) / 2
+            hwire(cell, "metal1", min(x, xs) - 0.15, max(x, xs) + 0.15, y, 0.3)
+            taps[f"t{side}{bit}"] = (x, y)
+        mid = mid or stack[-1][1]
+        jumper(cell, mid, stack[-1][1])
+    taps["mid"] = (centre, top + 0.28)
+    chain = [f"tp{bit}" for bit in range(7, 0, -1)] + ["mid"] + [f"tn{bit}" for bit in range(1, 8)]
+    return ends, {net: taps[net] for net in chain}, top
+
+
+def trim_switches(cell, left, string_top, taps):
+    """The fourteen switches in one row above the string, in the order of the
+    string's nodes, each bridging two neighbouring nodes. The p half's
+    switches stand left of the midpoint with their drains on the outer node,
+    the n half mirrors them. Every node rises from its tap on Metal4, jogs on
+    a Metal3 track and enters the row on Metal2. Returns the trim ports."""
+    width = active_width(*GM_SWITCH[1:])
+    pitch = width + GM_SWITCH_GAP
+    nets = list(taps)
+
+    # the node's column in the row: over an end switch, or in a gap
+    columns = [left + 0.3] + [left + k * pitch - GM_SWITCH_GAP / 2 for k in range(1, 2 * TRIM_BITS)] \
+        + [left + 2 * TRIM_BITS * pitch - GM_SWITCH_GAP - 0.3]
+
+    # tracks, by the left-edge rule
+    spans = sorted((min(taps[net][0], x), max(taps[net][0], x), net) for net, x in zip(nets, columns))
+    tracks, track_of = [], {}
+    for low, high, net in spans:
+        track = next((k for k, end in enumerate(tracks) if end + 0.9 < low), None)
+        if track is None:
+            tracks.append(high)
+            track = len(tracks) - 1
+        tracks[track] = high
+        track_of[net] = track
+    track_y = [string_top + 1.2 + k * 1.0 for k in range(len(tracks))]
+
+    # switches
+    row_y = track_y[-1] + 0.65 + 1.85
+    switches = [Mos(cell, "nmos", GM_SWITCH, left + k * pitch, row_y) for k in range(2 * TRIM_BITS)]
+    ptap(cell, left, row_y - 1.85, left + 2 * TRIM_BITS * pitch - GM_SWITCH_GAP, row_y - 1.05)
+
+    # nodes
+    for k, (net, x) in enumerate(zip(nets, columns)):
+        tap_x, tap_y = taps[net]
+        y = track_y[track_of[net]]
+        stack(cell, "metal1", "metal4", tap_x - 0.3, tap_y - 0.15, tap_x + 0.3, tap_y + 0.15)
+        vwire(cell, "metal4", tap_x, tap_y - 0.15, y + 0.25, 0.6)
+        via(cell, "metal3", "metal4", tap_x - 0.3, y - 0.25, tap_x + 0.3, y + 0.25)
+        hwire(cell, "metal3", min(tap_x, x) - 0.3, max(tap_x, x) + 0.3, y, 0.5)
+        via(cell, "metal2", "metal3", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+        inner = switches[k] if k < TRIM_BITS else switches[k - 1]
+        outer = switches[k - 1] if k < TRIM_BITS else switches[k] if k < 2 * TRIM_BITS else None
+        if k == TRIM_BITS:
+            # midpoint: both inner sources
+            source_y = inner.source_y
+            hwire(cell, "metal1", switches[k - 1].source_x[-1], switches[k].source_x[0], source_y, 0.4)
+            vwire(cell, "metal2", x, y - 0.25, source_y + 0.2, 0.3)
+            via(cell, "metal1", "metal2", x - 0.15, source_y - 0.2, x + 0.15, source_y + 0.2)
+            continue
+        # the drain of the switch outside the node and the sources of the one inside
+        drain = switches[k] if k < TRIM_BITS else switches[k - 1]
+        source = switches[k - 1] if 0 < k < TRIM_BITS else switches[k] if TRIM_BITS < k < 2 * TRIM_BITS else None
+        vwire(cell, "metal2", x, y - 0.25, drain.drain_y + 0.25, 0.3)
+        reach = drain.drain_x[0] if x < drain.drain_x[0] else drain.drain_x[-1]
+        hwire(cell, "metal2", min(x, reach) - 0.15, max(x, reach) + 0.15, drain.drain_y, 0.5)
+        if source is not None:
+            reach = source.source_x[-1] if x > source.source_x[-1] else source.source_x[0]
+            hwire(cell, "metal1", min(x, reach) - 0.15, max(x, reach) + 0.15, source.source_y, 0.4)
+            via(cell, "metal1", "metal2", x - 0.15, source.source_y - 0.2, x + 0.15, source.source_y + 0.2)
+
+    # gates, the two switches of a bit joined on a Metal3 line above the row
+    ports = []
+    for bit in range(TRIM_BITS):
+        line_y = switches[0].gate_y + 1.0 + bit * 1.0
+        pair = (switches[TRIM_BITS - 1 - bit], switches[TRIM_BITS + bit])
+        for device in pair:
+            x = device.gate_x
+            stack(cell, "metal1", "metal4", x - 0.3, device.gate_y - 0.18, x + 0.3, device.gate_y + 0.18)
+            vwire(cell, "metal4", x, device.gate_y - 0.18, line_y + 0.25, 0.6)
+            via(cell, "metal3", "metal4", x - 0.3, line_y - 0.25, x + 0.3, line_y + 0.25)
+        hwire(cell, "metal3", pair[0].gate_x - 0.3, pair[1].gate_x + 0.3, line_y, 0.5)
+        ports.append((f"trimb{bit}", ("metal4", pair[0].gate_x, line_y)))
+    return ports
 
 
 # Both biquads of the top place the one cell.
@@ -824,21 +977,26 @@ def gm():
     rise_row(wiring, sinks, sink_nets, band)
     rise_row(wiring, cascodes, ncas_nets, band)
 
-    # input pair, degeneration and its capacitors
+    # excess-phase capacitors beside the cascodes, facing that band
+    side = round(mim_side(GM_DEGENERATION_CAP), 2)
+    x = cascodes[-1].active.right + 2.0
+    for top_net, bottom_net in (("sp", "sn"), ("sn", "sp")):
+        for net, pad_x, pad_y in mim(cell, x, cascodes[0].active.bottom, side, side, top_net, bottom_net, "up",
+                                     1.2, side - 1.2):
+            wiring.rise(net, pad_x, pad_y, "metal4", 0.3, band["upper", net])
+        x += side + 2.0
+
+    # input pair and the degeneration string beside it
     wiring.y += 1.85
     pair = unit_row(cell, "nmos", GM_PAIR, GM_PAIR_ORDER, 0, wiring.y)
     rise_sources(wiring, pair, pair_nets, band)
     rail_taps(cell, wiring, "nmos", pair, "vss", joined=False)
-    resistor_x = pair[-1].active.right + 3.0
-    start, end = resistor_chain(cell, GM_DEGENERATION, GM_DEGENERATION_SEGMENTS, resistor_x, wiring.y)
-    for net, (x, y) in (("sp", start), ("sn", end)):
+    string_y = wiring.y
+    column = max(pair[-1].active.right, row_width(GM_FOLD, len(GM_FOLD_ORDER[0]))) + 2.6
+    centre = column + row_width(GM_SWITCH, 2 * TRIM_BITS, GM_SWITCH_GAP) / 2
+    ends, taps, string_top = degeneration_string(cell, centre, string_y)
+    for net, (x, y) in ends.items():
         wiring.rise(net, x, y, "metal1", 0.15, band["upper", net])
-    side = round(mim_side(GM_DEGENERATION_CAP), 2)
-    x = resistor_x + 2.0 * GM_DEGENERATION_SEGMENTS + 2.0
-    for top_net, bottom_net in (("sp", "sn"), ("sn", "sp")):
-        for net, pad_x, pad_y in mim(cell, x, wiring.y, side, side, top_net, bottom_net, "down", 1.2, side - 1.2):
-            wiring.rise(net, pad_x, pad_y, "metal4", 0.3, band["upper", net])
-        x += side + 2.0
     wiring.y = row_top(pair)
     band = wiring.band(row_nets(pair, pair_nets), [])
     rise_row(wiring, pair, pair_nets, band)
@@ -856,11 +1014,14 @@ def gm():
     rise_row(wiring, pcas, pcas_nets, band)
     nwell(cell, folds + [pcas], well_bottom)
 
+    # trim switches above the string
+    trims = trim_switches(cell, column, string_top, taps)
+
     # The second vss trunk shields the inputs from the outputs.
     order = ["vss", "nbias", "sp", "sn", "xp", "xn", "ncas", "inp", "inn", "vss", "outp", "outn",
              "foldp", "foldn", "pbias", "cmfb", "pcas", "vdd"]
     ports = wiring.trunks(order, -2.0 - TRUNK_WIDTH / 2)
-    return cell, [(net, port) for net, port in ports if net in GM_PORTS]
+    return cell, [(net, port) for net, port in ports if net in GM_PORTS] + trims
 
 
 # ======================================================================
