@@ -46,8 +46,9 @@ xr_fixn1    fn1    sn     vss         rppd         w=1u  l=24.47u
 
 * ---- trim switches ---------------------------------------------------------------
 * One switch a half segment, closed while its trimb line is high (code bit
-* at 0), with its drain on the outer node on both sides. The two across segment 0 stay under a third of it at every corner
-* (156 of 495 ohm at slow), and the width keeps the reset remainder small.
+* at 0), with its drain on the outer node on both sides. The two across
+* segment 0 stay under a third of it at every corner (156 of 495 ohm at
+* slow), and the width keeps the reset remainder small.
 xm_sw6p     tp7    trimb6 tp6    vss  sg13_lv_nmos w=24u l=0.13u ng=2
 xm_sw5p     tp6    trimb5 tp5    vss  sg13_lv_nmos w=24u l=0.13u ng=2
 xm_sw4p     tp5    trimb4 tp4    vss  sg13_lv_nmos w=24u l=0.13u ng=2

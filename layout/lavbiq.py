@@ -81,6 +81,7 @@ GM_STACK_GAP = 1.2                      # heads of stacked strips 0.34 apart
 GM_SWITCH = (24.0, 0.13, 2)
 GM_SWITCH_GAP = 1.0
 TRIM_BITS = 7
+TRIM_PORTS = tuple(f"trimb{bit}" for bit in range(TRIM_BITS))
 GM_TAIL = (10.0, 15.0, 1)
 GM_TAIL_ORDER = ("abbaab", "baabba")
 GM_SINK = (10.0, 15.0, 1)
@@ -104,7 +105,8 @@ CMFB_CASCODE_ORDER = "abba"
 # Port maps of a biquad's placed blocks. The transconductors form the
 # bottom row, and the capacitor block, the bank switches and the two CMFB
 # amplifiers, one stacked on the other, the top row. Channel lines run in
-# the given order, with vss between the signal pairs as a shield.
+# the given order, with vss between the signal pairs as a shield. The trim
+# bus takes the top of the lower channel, one line a bit, next to vdd.
 BIQUAD_GM = [
     {"inp": "inp",  "inn": "inn",  "outp": "n1p",  "outn": "n1n",  "cmfb": "cmfb1"},
     {"inp": "outn", "inn": "outp", "outp": "n1p",  "outn": "n1n",  "cmfb": "cmfb1"},
@@ -116,7 +118,7 @@ BIQUAD_CMFB = [{"outp": "n1p", "outn": "n1n", "cmfb": "cmfb1"},
 BIQUAD_BANKS = {"bank1": {"p": "n1p", "n": "n1n", "plate_p": "plate_p1", "plate_n": "plate_n1"},
                 "bank2": {"p": "outp", "n": "outn", "plate_p": "plate_p2", "plate_n": "plate_n2"}}
 LOWER_LINES = ["vss", "inp", "inn", "vss", "n1p", "n1n", "vss", "outp", "outn", "vss",
-               "cmfb1", "vss", "cmfb2", "vss", "nbias", "pbias", "pcas", "ncas", "vdd"]
+               "cmfb1", "vss", "cmfb2", "vss", "nbias", "pbias", "pcas", "ncas", "vdd", *TRIM_PORTS]
 UPPER_LINES = ["vdd", "lo", "vcm", "nbias", "pcas", "vss", "cmfb1", "vss", "cmfb2", "vss",
                "plate_p2", "plate_n2", "vss", "plate_p1", "plate_n1", "vss", "outp", "outn", "vss",
                "n1p", "n1n", "vss"]
@@ -799,7 +801,6 @@ def exits_up(cell, ports):
 # Transconductor
 # ======================================================================
 
-TRIM_PORTS = tuple(f"trimb{bit}" for bit in range(TRIM_BITS))
 GM_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "cmfb", "nbias", "pbias", "pcas", "ncas") + TRIM_PORTS
 
 
@@ -843,8 +844,8 @@ def degeneration_string(cell, centre, y0):
         ends["s" + side] = heads[0][0]
         for k in range(1, 6):
             jumper(cell, heads[k - 1][k % 2], heads[k][k % 2])
-        taps[f"t{side}7"] = (riser(centre - 7.5 * GM_STRIP_PITCH + 1.0), top + 0.28)
-        taps[f"t{side}6"] = (riser(centre - 5.5 * GM_STRIP_PITCH + 1.0), top + 0.28)
+        taps[f"t{side}7"] = (riser(centre - 4.0 * GM_STRIP_PITCH), top + 0.28)
+        taps[f"t{side}6"] = (riser(centre - 2.0 * GM_STRIP_PITCH), top + 0.28)
 
         # stack, segment 4 at the bottom
         x, y, stack = slot(6), y0, []
@@ -858,7 +859,7 @@ def degeneration_string(cell, centre, y0):
         (x5, y5), (xs, ys) = heads[5][0], stack[0][0]
         rect(cell, "metal1", min(x5, xs) - 0.48, y5 - 0.15, max(x5, xs) + 0.15, y5 + 0.15)
         rect(cell, "metal1", xs - 0.15, ys - 0.15, xs + 0.15, y5 + 0.15)
-        taps[f"t{side}5"] = (riser(centre - 4.5 * GM_STRIP_PITCH + 1.0), y5)
+        taps[f"t{side}5"] = (riser(centre - GM_STRIP_PITCH), y5)
 
         # stack joints out over the long strips, each to its own riser
         for bit, ((_, lower), (upper, _)) in zip((4, 3, 2, 1), zip(stack, stack[1:])):
@@ -912,11 +913,9 @@ def trim_switches(cell, left, string_top, taps):
         via(cell, "metal3", "metal4", tap_x - 0.3, y - 0.25, tap_x + 0.3, y + 0.25)
         hwire(cell, "metal3", min(tap_x, x) - 0.3, max(tap_x, x) + 0.3, y, 0.5)
         via(cell, "metal2", "metal3", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-        inner = switches[k] if k < TRIM_BITS else switches[k - 1]
-        outer = switches[k - 1] if k < TRIM_BITS else switches[k] if k < 2 * TRIM_BITS else None
         if k == TRIM_BITS:
             # midpoint: both inner sources
-            source_y = inner.source_y
+            source_y = switches[k].source_y
             hwire(cell, "metal1", switches[k - 1].source_x[-1], switches[k].source_x[0], source_y, 0.4)
             vwire(cell, "metal2", x, y - 0.25, source_y + 0.2, 0.3)
             via(cell, "metal1", "metal2", x - 0.15, source_y - 0.2, x + 0.15, source_y + 0.2)
@@ -1120,7 +1119,7 @@ def cmfb():
 # between them. Each row reaches its own half of the channel on Metal4,
 # and the two halves are joined left of everything.
 
-BIQUAD_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "lo", "nbias", "pbias", "pcas", "ncas", "vcm")
+BIQUAD_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "lo", "nbias", "pbias", "pcas", "ncas", "vcm") + TRIM_PORTS
 # Each drawn biquad's channel lines as (net, y, left end, right end), by channel
 CHANNEL_LINES = {}
 
@@ -1202,15 +1201,22 @@ def biquad(name, capacitors, columns, array, transconductors, amplifiers, banks,
         for y in ys:
             via(cell, "metal3", "metal4", x - TRUNK_WIDTH / 2, y - 0.3, x + TRUNK_WIDTH / 2, y + 0.3)
         start[net] = x - TRUNK_WIDTH / 2
+    # The trim lines span the whole block, so that the top joins them edge
+    # to edge.
+    outline = cell.dbbox()
+    for net in TRIM_PORTS:
+        start[net] = outline.left
+    spans = {}
     for net, y, end in lines:
-        hwire(cell, "metal3", start.get(net, 0.0), max(end, start.get(net, 0.0) + 1.0), y, 0.6)
+        spans[net, y] = (start.get(net, 0.0), outline.right if net in TRIM_PORTS else max(end, start.get(net, 0.0) + 1.0))
+        hwire(cell, "metal3", *spans[net, y], y, 0.6)
 
     ports = {}
     for net in BIQUAD_PORTS:
-        _, y, end = max((line for line in lines if line[0] == net), key=lambda line: line[2])
-        ports[net] = ("metal3", end - 0.5, y)
-    CHANNEL_LINES[name] = {side: [(net, y, start.get(net, 0.0), max(end, start.get(net, 0.0) + 1.0))
-                                  for net, y, end in found] for side, found in (("lower", lower), ("upper", upper))}
+        _, y, end = max((line for line in lines if line[0] == net), key=lambda line: spans[line[0], line[1]][1])
+        ports[net] = ("metal3", spans[net, y][1] - 0.5, y)
+    CHANNEL_LINES[name] = {side: [(net, y, *spans[net, y]) for net, y, _ in found]
+                           for side, found in (("lower", lower), ("upper", upper))}
     return cell, ports
 
 
@@ -1349,14 +1355,18 @@ def bias():
 # run on under it to its trunks. The corridor also takes lo, vcm and the
 # supply rails up to the pins on the top edge. The inputs run under the
 # bias to the left edge and the outputs leave B on the right, each pair
-# between its own vss shields.
+# between its own vss shields. The trim bus crosses both biquads and, with
+# the bias lines that the tuning master takes, leaves at the left edge.
 
-FILTER_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "lo", "vcm")
+MASTER_LINES = ("nbias", "pbias", "pcas", "ncas")
+FILTER_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "lo", "vcm") + TRIM_PORTS + MASTER_LINES
 
 # Channel positions (LOWER_LINES, UPPER_LINES) carried across the corridor:
 # the vss shields below and above the pair from A to B, then the bias
-# lines and supplies, from the last lower vss to the first upper one.
-ACROSS = {"lower": [0, 9, 13, 14, 15, 16, 17, 18], "upper": [0, 1, 2, 3, 4, 5]}
+# lines, supplies and trim bus, from the last lower vss to the first upper
+# one.
+TRIM_LINES = list(range(19, 19 + TRIM_BITS))
+ACROSS = {"lower": [0, 9, 13, 14, 15, 16, 17, 18] + TRIM_LINES, "upper": [0, 1, 2, 3, 4, 5]}
 # From A's outputs to B's inputs, positions in the lower channel
 MIDDLE = [(7, 1), (8, 2)]
 # Each pin pair with its shields, positions in the lower channel of A and
@@ -1381,7 +1391,9 @@ def filter_top():
         raise ValueError("the biquads' channel lines differ, so they cannot be joined straight across")
     carried = {lines_a[side][k][0] for side, positions in ACROSS.items() for k in positions}
     pairs = [(lines_a["lower"][output][0], lines_b["lower"][middle][0]) for output, middle in MIDDLE]
-    if not carried <= {"vss", "vdd", "lo", *BIAS_PORTS} or pairs != [("outp", "inp"), ("outn", "inn")]:
+    trims = [lines_a["lower"][k][0] for k in TRIM_LINES]
+    if not carried <= {"vss", "vdd", "lo", *BIAS_PORTS, *TRIM_PORTS} or pairs != [("outp", "inp"), ("outn", "inn")] \
+            or trims != list(TRIM_PORTS):
         raise ValueError("the carried lines are not the shared nets and the pair from A to B")
 
     # placement
@@ -1424,10 +1436,21 @@ def filter_top():
         if net != "vss":
             ports[net] = ("metal3", right - 0.5, y)
 
-    # A's lines on under the bias, and its trunks down onto them
+    # trim bus under the bias to the left edge
+    for k in TRIM_LINES:
+        net, y, start, _ = lines_a["lower"][k]
+        hwire(cell, "metal3", 0, ax + start + 0.5, y, 0.6)
+        ports[net] = ("metal3", 0.5, y)
+
+    # A's lines on under the bias, and its trunks down onto them. The lines
+    # that the tuning master takes run on to the left edge.
     for net, (_, x, y) in core_ports:
         _, line_y, start, _ = lines_a[BIAS_LANDINGS[net][0]][BIAS_LANDINGS[net][1]]
-        hwire(cell, "metal3", core_x + x - TRUNK_WIDTH / 2, ax + start + 0.5, line_y, 0.6)
+        if net in MASTER_LINES:
+            hwire(cell, "metal3", 0, ax + start + 0.5, line_y, 0.6)
+            ports[net] = ("metal3", 0.5, line_y)
+        else:
+            hwire(cell, "metal3", core_x + x - TRUNK_WIDTH / 2, ax + start + 0.5, line_y, 0.6)
         vwire(cell, "metal4", core_x + x, line_y - 0.3, core_y + y, TRUNK_WIDTH)
         via(cell, "metal3", "metal4", core_x + x - TRUNK_WIDTH / 2, line_y - 0.3, core_x + x + TRUNK_WIDTH / 2, line_y + 0.3)
 
