@@ -49,6 +49,12 @@ def element_nodes(words):
     """The nodes of one element line, or of an instance: its nodes and its subcircuit."""
     kind = words[0][0]
     words = [word for word in words if word != "params:"]
+    if kind == "a":
+        # XSPICE: nodes, vectors of nodes in brackets, then the model
+        nodes = [node for word in words[1:-1] for node in re.split(r"[\[\]]", word) if node]
+        if len(words) < 3 or not nodes:
+            raise NetError(f"element with too few nodes: {' '.join(words)}")
+        return nodes, None
     if kind == "x":
         end = next((k for k, word in enumerate(words) if "=" in word), len(words))
         if end < 3:

@@ -66,6 +66,14 @@ def test_continuations_join_and_parameters_are_no_ports():
     assert top == {"xr": "sg13_lv_nmos"}
 
 
+def test_xspice_vectors_are_nodes():
+    text = ".subckt top clk q\nasense [clk q] [dclk dq] bridge\nalogic [dclk] [dq] logic\n.ends"
+    subcircuits, _ = nets.read([text])
+    assert subcircuits["top"][0] == {"clk", "q", "dclk", "dq"}
+    with pytest.raises(nets.NetError, match="too few nodes"):
+        nets.read([".subckt top a\nabad bridge\n.ends"])
+
+
 def test_garbled_lines_are_refused():
     with pytest.raises(nets.NetError, match="unknown kind"):
         nets.missing(deck(), [flat().replace("Cw0 ", "Zw0 ")])
