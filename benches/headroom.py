@@ -11,9 +11,12 @@ loads nothing. The sink and the NMOS cascode of each side are copied as one
 stack from the output down, because the node between them has no name in
 the extracted netlist.
 
-Nets are named as in the schematic (xdut.xb.xgm3.sp). signoff names them as
-the flat extraction does (xdut.xb_xgm3_sp), and the bench's post
-(benches/nets.py) fails the run if one of them is not in the netlist.
+Nets inside the filter are named as the flat extraction names them
+(xdut.xtuned.xfilter.xb_xgm3_sp). signoff renames a deck's probes into that
+form only for a block that the deck instantiates itself, and the filter sits
+two levels down in the tuned top, so the names are written flat here. The
+bench's post (benches/nets.py) fails the run if one of them is not in the
+netlist, which includes a run of the schematic filter.
 
 Replica xr_BIQUAD_CELL_NAME copies device xm_NAME of transconductor CELL
 in BIQUAD, for example xr_xb_xgm3_tailp.
@@ -82,8 +85,8 @@ def node(biquad, cell, ports, connections, name):
             return "vcm" if net == "vcm" else f"{TUNED}.{net}"
         if net in TOP_PORTS[biquad]:
             return TOP_PORTS[biquad][net]
-        return f"{FILTER}.{biquad}.{net}"
-    return f"{FILTER}.{biquad}.{cell}.{name}"
+        return f"{FILTER}.{biquad}_{net}"
+    return f"{FILTER}.{biquad}_{cell}_{name}"
 
 
 def replicas():

@@ -42,17 +42,17 @@ cldn outn vss 2p
 * The extracted bias's devices are renumbered, so the core device, the
 * kick device and the last pull-up are copied, each driven at the node
 * voltages of its original, and their currents are read from the copies.
-ecore_g  core_g  0  xdut.xtuned.xfilter.xbias.ng   0  1
+ecore_g  core_g  0  xdut.xtuned.xfilter.xbias_ng   0  1
 xcore    core_g  core_g  vss  vss  sg13_lv_nmos w=12u l=3u ng=2
-ekick_d  kick_d  0  xdut.xtuned.xfilter.xbias.pg   0  1
-ekick_g  kick_g  0  xdut.xtuned.xfilter.xbias.su   0  1
+ekick_d  kick_d  0  xdut.xtuned.xfilter.xbias_pg   0  1
+ekick_g  kick_g  0  xdut.xtuned.xfilter.xbias_su   0  1
 xkick    kick_d  kick_g  vss  vss  sg13_lv_nmos w=1u l=1u
-eup_d    up_d    0  xdut.xtuned.xfilter.xbias.su   0  1
-eup_g    up_g    0  xdut.xtuned.xfilter.xbias.run  0  1
-eup_s    up_s    0  xdut.xtuned.xfilter.xbias.su3  0  1
+eup_d    up_d    0  xdut.xtuned.xfilter.xbias_su   0  1
+eup_g    up_g    0  xdut.xtuned.xfilter.xbias_run  0  1
+eup_s    up_s    0  xdut.xtuned.xfilter.xbias_su3  0  1
 xup      up_d    up_g    up_s vdd  sg13_lv_pmos w=0.3u l=50u
 
-.save v(outp) v(outn) v(vcm) i(vdd) v(xdut.xtuned.xfilter.xa.n1p) v(xdut.xtuned.xfilter.xa.n1n)
+.save v(outp) v(outn) v(vcm) i(vdd) v(xdut.xtuned.xfilter.xa_n1p) v(xdut.xtuned.xfilter.xa_n1n)
 .save @n.xcore.nsg13_lv_nmos[ids] @n.xkick.nsg13_lv_nmos[ids] @n.xup.nsg13_lv_pmos[ids]
 
 .control
@@ -104,7 +104,7 @@ alterparam ramp = 1u
 alterparam cmstep = 50m
 reset
 tran 0.05u 100u uic
-let n1_error = (v(xdut.xtuned.xfilter.xa.n1p) + v(xdut.xtuned.xfilter.xa.n1n)) / 2 - v(vcm)
+let n1_error = (v(xdut.xtuned.xfilter.xa_n1p) + v(xdut.xtuned.xfilter.xa_n1n)) / 2 - v(vcm)
 meas tran before avg n1_error from=50u to=60u
 meas tran after avg n1_error from=95u to=100u
 meas tran lowest min n1_error from=60u to=100u

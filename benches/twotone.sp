@@ -59,9 +59,8 @@ cldn  outn vss 2p
 set num_threads=1
 set cells = ( xa_xgm1 xa_xgm2 xa_xgm3 xa_xgm4 xb_xgm1 xb_xgm2 xb_xgm3 xb_xgm4 )
 save v(outp) v(outn) v(vdd)
-foreach bit 0 1 2 3 4 5 6
-  save v(xdut.xtuned.trimb{$bit})
-end
+save v(xdut.xtuned.trimb0) v(xdut.xtuned.trimb1) v(xdut.xtuned.trimb2) v(xdut.xtuned.trimb3)
+save v(xdut.xtuned.trimb4) v(xdut.xtuned.trimb5) v(xdut.xtuned.trimb6)
 foreach cell $cells
   foreach device tailp tailn inp inn ncasp ncasn sinkp sinkn
     save @n.xr_{$cell}_{$device}.nsg13_lv_nmos[vds] @n.xr_{$cell}_{$device}.nsg13_lv_nmos[vdss]
@@ -79,8 +78,8 @@ wrdata twotone.txt vout
 
 * trim gates against their rails over the run
 let rail = 0 * v(outp)
-foreach bit 0 1 2 3 4 5 6
-  let gate = v(xdut.xtuned.trimb{$bit})
+foreach net xdut.xtuned.trimb0 xdut.xtuned.trimb1 xdut.xtuned.trimb2 xdut.xtuned.trimb3 xdut.xtuned.trimb4 xdut.xtuned.trimb5 xdut.xtuned.trimb6
+  let gate = v({$net})
   let low = abs(gate)
   let high = abs(v(vdd) - gate)
   let off = (low + high - abs(low - high)) / 2

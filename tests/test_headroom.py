@@ -39,14 +39,14 @@ def test_replicas_copy_the_sizes_of_the_cell():
     assert lines["xr_xa_xgm2_foldp"].endswith(devices["xm_foldp"][5])
 
 
-def test_inner_nets_use_schematic_names():
+def test_inner_nets_use_extracted_names():
     ports, _ = headroom.devices()
     connections = headroom.cells("xb")["xgm3"]
-    assert headroom.node("xb", "xgm3", ports, connections, "sp") == "xdut.xtuned.xfilter.xb.xgm3.sp"
-    assert headroom.node("xa", "xgm3", ports, headroom.cells("xa")["xgm3"], "sp") == "xdut.xtuned.xfilter.xa.xgm3.sp"
-    assert headroom.node("xa", "xgm2", ports, headroom.cells("xa")["xgm2"], "foldn") == "xdut.xtuned.xfilter.xa.xgm2.foldn"
-    assert headroom.node("xa", "xgm2", ports, headroom.cells("xa")["xgm2"], "cmfb") == "xdut.xtuned.xfilter.xa.cmfb1"
-    assert headroom.node("xb", "xgm3", ports, connections, "inp") == "xdut.xtuned.xfilter.xb.n1p"
+    assert headroom.node("xb", "xgm3", ports, connections, "sp") == "xdut.xtuned.xfilter.xb_xgm3_sp"
+    assert headroom.node("xa", "xgm3", ports, headroom.cells("xa")["xgm3"], "sp") == "xdut.xtuned.xfilter.xa_xgm3_sp"
+    assert headroom.node("xa", "xgm2", ports, headroom.cells("xa")["xgm2"], "foldn") == "xdut.xtuned.xfilter.xa_xgm2_foldn"
+    assert headroom.node("xa", "xgm2", ports, headroom.cells("xa")["xgm2"], "cmfb") == "xdut.xtuned.xfilter.xa_cmfb1"
+    assert headroom.node("xb", "xgm3", ports, connections, "inp") == "xdut.xtuned.xfilter.xb_n1p"
     assert headroom.node("xb", "xgm1", ports, headroom.cells("xb")["xgm1"], "inp") == "xdut.xtuned.xfilter.midp"
     assert headroom.node("xb", "xgm4", ports, headroom.cells("xb")["xgm4"], "outp") == "outp"
     assert headroom.node("xb", "xgm4", ports, connections, "pbias") == "xdut.xtuned.pbias"
