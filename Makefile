@@ -6,7 +6,7 @@ PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG   := signoff/lavbiq.toml
 
-.PHONY: typical slow test pytest signoff plots layout headroom yield linearity clean
+.PHONY: typical slow test pytest signoff plots layout headroom yield linearity mixed clean
 
 # ----------------------------------------------------------------------
 # Filter at typical, both ranges
@@ -103,6 +103,13 @@ yield: layout
 	status=$$?; \
 	cat build/signoff/lavbiq.sim.model/spec/model/slow/command.log >> build/yield_slow.txt; \
 	cat build/yield_slow.txt; exit $$status
+
+# The tuning bench at tt with the mixed run: rst_n pulled low during the
+# first search, then a request while the filter runs. The design notes
+# record the last run.
+mixed: layout cosim
+	LAVBIQ_TUNE_MIXED=1 signoff sim $(CONFIG) tune --corner tt --samples 0 > build/mixed_tt.txt 2>&1; \
+	status=$$?; cat build/mixed_tt.txt; exit $$status
 
 # ----------------------------------------------------------------------
 # Generated bench netlist

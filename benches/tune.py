@@ -64,6 +64,13 @@ let vout = v(outp) - v(outn)
 wrdata twotone.txt vout"""
 DRIFT_TEMPERATURES = (-40, 85)
 
+# Mixed run (make mixed): rst_n pulled low for 1 us in the first search,
+# then a request at 150 us while a 20 kHz signal runs
+MIXED = {"release": RELEASE, "release_edge": RELEASE + 2e-9, "pull": 60e-6, "pull_edge": 60.002e-6,
+         "pulled_at": 60.05e-6, "again": 61e-6, "again_edge": 61.002e-6, "request": 150e-6,
+         "request_edge": 150.002e-6, "stop": 240e-6, "read_at": 239.99e-6}
+MIXED_FIGURES = ("searching_code", "pulled_code", "reset_done_us", "reset_code", "request_done_us", "request_code")
+
 
 class BenchError(RuntimeError):
     """A simulation failed or printed less than the bench reads."""
@@ -239,6 +246,14 @@ def main():
                 _, moved = butterworth_deviation(frequency, high)
                 side = "cold" if temperature < 0 else "hot"
                 show(f"drift_{side}_pct", 100 * (moved / cutoff_high - 1))
+
+        # rst_n during a search and a request while running, on request only
+        if os.environ.get("LAVBIQ_TUNE_MIXED") == "1" and corner == "tt" and not sample:
+            mixed = simulate(prepare(folder / "mixed", "tune_mixed.sp", header, included, MIXED))
+            for name in MIXED_FIGURES:
+                if name not in mixed:
+                    raise BenchError(f"the mixed run printed no {name}")
+                show(f"mixed_{name}", mixed[name])
     except (BenchError, MeasurementError) as error:
         print(f"tune: {error}", file=sys.stderr)
         return 1
