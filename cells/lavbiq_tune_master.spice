@@ -19,8 +19,23 @@ xstb_i     stb_i    stb_b    vdd vss  sg13g2_inv_1
 xchop_b    chop_b   chop     vdd vss  sg13g2_inv_1
 
 * ---- integration window --------------------------------------------------------
-xwin       win      rst_i    stb_i   en_b  vdd vss  sg13g2_nor3_1
+* The logic holds reset low through its start-up wait, so a window opens
+* only once a reset has armed it. Without the latch the replica integrated
+* for the whole wait, ran into its rails, and the first step (the MSB) began
+* with the output common mode 50 mV off.
+xarm       armed    stb_i    en_b    armb  vdd vss  sg13g2_nor3_1
+xarm_b     armb     rst_i    armed   vdd vss  sg13g2_nor2_1
+xwin       win      rst_i    stb_i   armb  vdd vss  sg13g2_nor3_1
 xshort     short    win      en_b  vdd vss  sg13g2_nor2_1
+xshort_b   short_b  short    vdd vss  sg13g2_inv_1
+
+* ---- resets that also hold the powered-down nodes ------------------------------
+* With en low the plates stay on mid and the stage inputs on rest, both of
+* which fall to vss, and cmfbr is pulled to vdd. Left floating, these nodes
+* stopped the tuned filter's operating point at -40 C (gmin and source
+* stepping failed).
+xprst      prst     win      stb_i   vdd vss  sg13g2_nor2_1
+xgrst      grst     rst_b    en_i    vdd vss  sg13g2_nand2_1
 
 * ---- chopping phases, break before make ----------------------------------------
 xph1       ph1      chop     ph2d    en_b  vdd vss  sg13g2_nor3_1
@@ -92,19 +107,22 @@ xout2n     routn    out2     platep  vss  sg13_lv_nmos w=1u   l=0.5u
 * linear range and its common mode can be settled.
 xoshort    routp    short    routn   vss  sg13_lv_nmos w=2u   l=0.5u
 
-* ---- common-mode loop in reset -------------------------------------------------
+* ---- common-mode loop outside the window ----------------------------------------
 * The filter's own amplifier senses the shorted outputs and drives cmfbr
-* during reset only. Its sensing resistors would leak the integrated charge,
-* so they are switched off the outputs during the window. Its reference is
-* mid, not vcm, so that its start does not kick the filter's vcm, and it is
-* turned off by its inputs, which keeps its wells on vdd.
+* whenever the window is closed. With the loop open during strobe the
+* outputs ran to the rail in 250 ns and took most of the next reset to
+* return. Its sensing resistors would leak the integrated charge, so they
+* are switched off the outputs during the window. Its reference is mid, not
+* vcm, so that its start does not kick the filter's vcm, and it is turned
+* off by its inputs, which keeps its wells on vdd.
 xsensp     routp    short    ampp    vss  sg13_lv_nmos w=1u   l=0.5u
 xsensn     routn    short    ampn    vss  sg13_lv_nmos w=1u   l=0.5u
 xamp_offp  ampp     en_b     vss   vss  sg13_lv_nmos w=1u   l=0.5u
 xamp_offn  ampn     en_b     vss   vss  sg13_lv_nmos w=1u   l=0.5u
 xcmfb      vdd vss ampp ampn mid ampo nbias pcas lavbiq_cmfb
-xholdn     ampo     rst_i    cmfbr   vss  sg13_lv_nmos w=0.5u l=0.5u
-xholdp     ampo     rst_b    cmfbr   vdd  sg13_lv_pmos w=0.5u l=0.5u
+xholdn     ampo     short    cmfbr   vss  sg13_lv_nmos w=0.5u l=0.5u
+xholdp     ampo     short_b  cmfbr   vdd  sg13_lv_pmos w=0.5u l=0.5u
+xhold_off  cmfbr    en_i     vdd   vdd  sg13_lv_pmos w=1u   l=0.13u
 
 * ======================================================================
 * Integrating array
@@ -163,9 +181,12 @@ xcsn1      platen   cmfbr    cap_cmim w=16u l=15.45u
 xcsn2      platen   cmfbr    cap_cmim w=16u l=15.45u
 
 * ---- reset ---------------------------------------------------------------------
-xrs_short  platep   rst_i    platen  vss  sg13_lv_nmos w=8u   l=0.5u
-xrs_p      platep   rst_i    mid     vss  sg13_lv_nmos w=2u   l=0.5u
-xrs_n      platen   rst_i    mid     vss  sg13_lv_nmos w=2u   l=0.5u
+* The plates are held at mid through the start-up wait too. Left floating
+* there, they sank toward vss and pulled mid, and with it V_in, 160 mV low
+* at the first reset.
+xrs_short  platep   prst     platen  vss  sg13_lv_nmos w=8u   l=0.5u
+xrs_p      platep   prst     mid     vss  sg13_lv_nmos w=2u   l=0.5u
+xrs_n      platen   prst     mid     vss  sg13_lv_nmos w=2u   l=0.5u
 
 * ======================================================================
 * Reference string
@@ -173,14 +194,33 @@ xrs_n      platen   rst_i    mid     vss  sg13_lv_nmos w=2u   l=0.5u
 
 * Four P copies through the string into a diode that stands for the vcm
 * replica of the bias, so mid sits near vcm. V_th is thp - thn and V_in is
-* inrefp - inrefn.
+* inrefp - inrefn. The guard strips set k = V_th / V_in = 3.139, which puts
+* the threshold half a code step above the Gm of a 200.0 kHz filter at tt
+* (schematic, from the code where the integrated voltage crosses V_th).
 xst_p      thp      pm       vdd   vdd  sg13_lv_pmos w=16u  l=2u   ng=4
-xst_g1     thp      inrefp   vss        rppd         w=2u   l=68.2u
+xst_g1     thp      inrefp   vss        rppd         w=2u   l=66.62u
 xst_i1     inrefp   mid      vss        rppd         w=2u   l=31u
 xst_i2     mid      inrefn   vss        rppd         w=2u   l=31u
-xst_g2     inrefn   thn      vss        rppd         w=2u   l=68.2u
+xst_g2     inrefn   thn      vss        rppd         w=2u   l=66.62u
 xst_a      thn      thn      asrc  vss  sg13_lv_nmos w=24u  l=3u   ng=4
 xst_r      asrc     vss      vss        rppd         w=2u   l=246u
+
+* ---- reset level of the comparator ----------------------------------------------
+* One P copy into a quarter-current copy of the string's lower half, so rest
+* sits near mid. The stages' inputs are reset here and not on mid, because
+* their reset kicked mid by up to 70 mV, and V_in with it.
+xrf_p      rest     pm       vdd   vdd  sg13_lv_pmos w=4u   l=2u
+xrf_r1     rest     rf1      vss        rppd         w=0.5u l=97.62u
+xrf_a      rf1      rf1      rf2   vss  sg13_lv_nmos w=6u   l=3u
+xrf_r2     rf2      vss      vss        rppd         w=0.5u l=246u
+xrf_c1     rest     vss      cap_cmim w=16u l=15.45u
+xrf_c2     rest     vss      cap_cmim w=16u l=15.45u
+xrf_c3     rest     vss      cap_cmim w=16u l=15.45u
+xrf_c4     rest     vss      cap_cmim w=16u l=15.45u
+xrf_c5     rest     vss      cap_cmim w=16u l=15.45u
+xrf_c6     rest     vss      cap_cmim w=16u l=15.45u
+xrf_c7     rest     vss      cap_cmim w=16u l=15.45u
+xrf_c8     rest     vss      cap_cmim w=16u l=15.45u
 
 * ======================================================================
 * Comparator
@@ -202,8 +242,8 @@ xs1_dp     o1p      o1p      vdd   vdd  sg13_lv_pmos w=1u   l=2u
 xs1_dn     o1n      o1n      vdd   vdd  sg13_lv_pmos w=1u   l=2u
 xs1_sp     o1p      pm       vdd   vdd  sg13_lv_pmos w=16u  l=2u   ng=4
 xs1_sn     o1n      pm       vdd   vdd  sg13_lv_pmos w=16u  l=2u   ng=4
-xs1_cp     g1p      rst_i    mid     vss  sg13_lv_nmos w=1u   l=0.5u
-xs1_cn     g1n      rst_i    mid     vss  sg13_lv_nmos w=1u   l=0.5u
+xs1_cp     g1p      grst     rest    vss  sg13_lv_nmos w=1u   l=0.5u
+xs1_cn     g1n      grst     rest    vss  sg13_lv_nmos w=1u   l=0.5u
 xcc2p      o1p      g2p      cap_cmim w=13u l=13u
 xcc2n      o1n      g2n      cap_cmim w=13u l=13u
 
@@ -215,12 +255,12 @@ xs2_dp     o2p      o2p      vdd   vdd  sg13_lv_pmos w=1u   l=2u
 xs2_dn     o2n      o2n      vdd   vdd  sg13_lv_pmos w=1u   l=2u
 xs2_sp     o2p      pm       vdd   vdd  sg13_lv_pmos w=16u  l=2u   ng=4
 xs2_sn     o2n      pm       vdd   vdd  sg13_lv_pmos w=16u  l=2u   ng=4
-xs2_cp     g2p      rst_i    mid     vss  sg13_lv_nmos w=1u   l=0.5u
-xs2_cn     g2n      rst_i    mid     vss  sg13_lv_nmos w=1u   l=0.5u
+xs2_cp     g2p      grst     rest    vss  sg13_lv_nmos w=1u   l=0.5u
+xs2_cn     g2n      grst     rest    vss  sg13_lv_nmos w=1u   l=0.5u
 xcc3p      o2p      g3p      cap_cmim w=13u l=13u
 xcc3n      o2n      g3n      cap_cmim w=13u l=13u
-xs3_cp     g3p      rst_i    mid     vss  sg13_lv_nmos w=1u   l=0.5u
-xs3_cn     g3n      rst_i    mid     vss  sg13_lv_nmos w=1u   l=0.5u
+xs3_cp     g3p      grst     rest    vss  sg13_lv_nmos w=1u   l=0.5u
+xs3_cn     g3n      grst     rest    vss  sg13_lv_nmos w=1u   l=0.5u
 
 * ---- latch clock ---------------------------------------------------------------
 * The latch fires about 100 ns after strobe, once both stages have settled
