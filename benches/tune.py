@@ -35,6 +35,7 @@ from lavbiq.measure import butterworth_deviation, read_columns, two_tone  # noqa
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
 TOKEN = re.compile(r"@([a-z_0-9]+)@")
+FAILURE_MARKS = ("failed", "transient op", "too small", "aborted")
 TEMPERATURE = re.compile(r"^\.temp\s+\S+\s*$", re.I | re.M)
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COSIM = ROOT / "build/logic/lavbiq_tune_cosim.so"
@@ -105,12 +106,31 @@ def prepare(folder, deck, header, netlist, values):
     return folder
 
 
+def failures(log):
+    """Lines of an ngspice log that void its run.
+
+    A gmin or source stepping that fails is no failure while a later
+    stepping completes the operating point. Every other failure, every error
+    and a transient operating point void the run, because a transient
+    operating point can leave a latch or a bias loop in the wrong state.
+    """
+    found, stepping = [], []
+    for line in log.splitlines():
+        text = line.lower().strip()
+        if "stepping failed" in text:
+            stepping.append(line)
+        elif "stepping completed" in text:
+            stepping = []
+        elif text.startswith("error") or any(mark in text for mark in FAILURE_MARKS):
+            found.append(line)
+    return found + stepping
+
+
 def simulate(folder):
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().lstrip().startswith("error")
-              or "failed" in line.lower()]
+    errors = failures(log)
     if run.returncode != 0 or errors:
         raise BenchError(f"{folder.name}: ngspice failed: {(errors or ['exit ' + str(run.returncode)])[0]}")
     values = {}

@@ -29,13 +29,17 @@ xwin       win      rst_i    stb_i   armb  vdd vss  sg13g2_nor3_1
 xshort     short    win      en_b  vdd vss  sg13g2_nor2_1
 xshort_b   short_b  short    vdd vss  sg13g2_inv_1
 
-* ---- resets that also hold the powered-down nodes ------------------------------
-* With en low the plates stay on mid and the stage inputs on rest, both of
-* which fall to vss, and cmfbr is pulled to vdd. Left floating, these nodes
-* stopped the tuned filter's operating point at -40 C (gmin and source
-* stepping failed).
+* ---- resets that also hold the idle and powered-down nodes ---------------------
+* The comparator's stages stay in reset until a step arms the master. Left
+* free through the start-up wait, they took more than the first reset to
+* store their offsets, and the first decision (the MSB at code 64) was
+* wrong with the plates 0.26 mV above V_th. With en low the plates stay on
+* mid and the stage inputs on rest, both of which fall to vss, and cmfbr is
+* pulled to vdd. Left floating, these nodes stopped the tuned filter's
+* operating point at -40 C (gmin and source stepping failed).
 xprst      prst     win      stb_i   vdd vss  sg13g2_nor2_1
-xgrst      grst     rst_b    en_i    vdd vss  sg13g2_nand2_1
+xidle      idle_b   armb     stb_b   vdd vss  sg13g2_nand2_1
+xgrst      grst     rst_b    idle_b  vdd vss  sg13g2_nand2_1
 
 * ---- chopping phases, break before make ----------------------------------------
 xph1       ph1      chop     ph2d    en_b  vdd vss  sg13g2_nor3_1

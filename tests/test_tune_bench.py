@@ -107,3 +107,29 @@ def test_response_on_two_axes_fails(tmp_path):
 def test_missing_response_fails(tmp_path):
     with pytest.raises(MeasurementError):
         tune.response(tmp_path)
+
+
+# simulation logs
+CASES = ROOT / "tests/cases"
+
+
+def test_stepped_operating_point_is_no_failure():
+    assert tune.failures((CASES / "tune_op_stepped.txt").read_text()) == []
+
+
+def test_transient_operating_point_fails():
+    found = tune.failures((CASES / "tune_op_transient.txt").read_text())
+    assert any("Transient op started" in line for line in found)
+
+
+def test_stepping_left_unfinished_fails():
+    found = tune.failures((CASES / "tune_op_unfinished.txt").read_text())
+    assert found == ["Warning: Dynamic gmin stepping failed"]
+
+
+def test_error_and_timestep_fail():
+    log = "Error: measure  bit0  find(AT) : out of interval\ndoAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n"
+    found = tune.failures(log)
+    assert len(found) == 3 and found[0].startswith("Error")
+    assert tune.failures("Note: Dynamic gmin stepping completed\nAC operating point failed -\n") == [
+        "AC operating point failed -"]

@@ -54,10 +54,12 @@ xbstb    strobe strobea vddm 0  sg13g2_buf_1
 * ---- one code a step ----
 * Each trimb line is high while its code bit is 0, as the kit inverters of
 * the tuned top drive it.
-vcode    code   0  pwl(0 127 46.25u 127 46.252u 96 51.5u 96 51.502u 80 56.75u 80
-+                  56.752u 72 62u 72 62.002u 68 67.25u 68 67.252u 64 72.5u 64 72.502u 62
-+                  77.75u 62 77.752u 61 83u 61 83.002u 60 88.25u 60 88.252u 59 93.5u 59
-+                  93.502u 58 98.75u 58 98.752u 56 104u 56 104.002u 48 109.25u 48
+* The first step is the one nearest its threshold, as at tt in the
+* tuned filter, where the first step decides the MSB at code 64.
+vcode    code   0  pwl(0 64 46.25u 64 46.252u 127 51.5u 127 51.502u 96 56.75u 96
++                  56.752u 80 62u 80 62.002u 72 67.25u 72 67.252u 68 72.5u 68 72.502u 66
++                  77.75u 66 77.752u 65 83u 65 83.002u 63 88.25u 63 88.252u 62 93.5u 62
++                  93.502u 61 98.75u 61 98.752u 60 104u 60 104.002u 48 109.25u 48
 +                  109.252u 32 114.5u 32 114.502u 0)
 bword0   word0  0  v = {vdd} * (1 - (floor(v(code) + 0.5) - 2 * floor((floor(v(code) + 0.5)) / 2)))
 bword1   word1  0  v = {vdd} * (1 - (floor(floor(v(code) + 0.5) / 2) - 2 * floor(floor(v(code) + 0.5) / 4)))
@@ -124,7 +126,7 @@ print ready_us idd_off_start_na idd_on_ua idd_off_end_na
 * from then on, and still gain 0.4 mV (0.27 %) over the last 10 ns of the
 * window, so they are read 100 ns later. The decision is read at the clock
 * edge that ends the step, as the logic samples it.
-compose codes values 127 96 80 72 68 64 62 61 60 59 58 56 48 32 0
+compose codes values 64 127 96 80 72 68 66 65 63 62 61 60 48 32 0
 let steps = length(codes)
 let held = vector(15)
 let above = vector(15)
@@ -172,9 +174,9 @@ end
 let vth_mv = vth_end * 1e3
 meas tran vin_end find vin at=$&t_window
 let vin_mv = vin_end * 1e3
-let vint_code64_mv = held[5] * 1e3
-let vint_code0_ratio = held[14] / held[5]
-let vint_code127_ratio = held[0] / held[5]
+let vint_code64_mv = held[0] * 1e3
+let vint_code0_ratio = held[14] / held[0]
+let vint_code127_ratio = held[1] / held[0]
 let decisions_wrong = wrong
 let flip_code = flip
 let window_cm_mv = cm_worst * 1e3
