@@ -198,14 +198,16 @@ xrs_n      platen   prst     mid     vss  sg13_lv_nmos w=2u   l=0.5u
 
 * Four P copies through the string into a diode that stands for the vcm
 * replica of the bias, so mid sits near vcm. V_th is thp - thn and V_in is
-* inrefp - inrefn. The guard strips set k = V_th / V_in = 3.139, which puts
-* the threshold half a code step above the Gm of a 200.0 kHz filter at tt
-* (schematic, from the code where the integrated voltage crosses V_th).
+* inrefp - inrefn. The guard strips set k = V_th / V_in = 3.277, which puts
+* the threshold half a code step above the Gm of a 200.0 kHz filter at tt.
+* The drawn filter's wiring lowers its cutoff by 4.2 % at a given code
+* (192.4 against 200.8 kHz at code 64), and the replica and its array are
+* schematic, so k is 4.4 % above the 3.139 that centres the schematic filter.
 xst_p      thp      pm       vdd   vdd  sg13_lv_pmos w=16u  l=2u   ng=4
-xst_g1     thp      inrefp   vss        rppd         w=2u   l=66.62u
+xst_g1     thp      inrefp   vss        rppd         w=2u   l=70.94u
 xst_i1     inrefp   mid      vss        rppd         w=2u   l=31u
 xst_i2     mid      inrefn   vss        rppd         w=2u   l=31u
-xst_g2     inrefn   thn      vss        rppd         w=2u   l=66.62u
+xst_g2     inrefn   thn      vss        rppd         w=2u   l=70.94u
 xst_a      thn      thn      asrc  vss  sg13_lv_nmos w=24u  l=3u   ng=4
 xst_r      asrc     vss      vss        rppd         w=2u   l=246u
 
