@@ -6,7 +6,7 @@ PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG   := signoff/lavbiq.toml
 
-.PHONY: typical slow test pytest signoff plots layout headroom yield linearity mixed clean
+.PHONY: typical slow test pytest signoff plots layout headroom yield linearity mixed tune_mismatch clean
 
 # ----------------------------------------------------------------------
 # Filter at typical, both ranges
@@ -110,6 +110,13 @@ yield: layout
 mixed: layout cosim
 	LAVBIQ_TUNE_MIXED=1 signoff sim $(CONFIG) tune --corner tt --samples 0 > build/mixed_tt.txt 2>&1; \
 	status=$$?; cat build/mixed_tt.txt; exit $$status
+
+# The tuning bench at slow over 30 fixed-seed mismatch samples, each a
+# calibration of the extracted filter from its supply ramp. It runs for
+# hours, so it stays out of CI.
+tune_mismatch: layout cosim
+	signoff sim $(CONFIG) tune --corner slow --samples 30 > build/tune_mismatch_slow.txt 2>&1; \
+	status=$$?; cat build/tune_mismatch_slow.txt; exit $$status
 
 # ----------------------------------------------------------------------
 # Generated bench netlist

@@ -149,14 +149,23 @@ Each item below was met while biquad A, the bias and the top were drawn and ever
 
 7. **make plots stopped on a missing run.** ``make slow`` reran the ``ac`` bench at ``slow``, which empties the bench's run folder, so the typical response that ``make typical`` had simulated was gone when the plots were drawn, and ``lavbiq.plots`` stopped on the missing file. Each make target now draws its own plots right after its runs.
 
-6. Tuning mode, first runs
-==========================
+6. Tuning mode
+==============
 
-The tuning mode of the architecture (trimmed transconductor, tuning master, tuning logic) is not part of this revision, and its parts stand in ``signoff/pending``. Its first co-simulation runs, made by hand with ngspice 45 on small decks of a few flops and bridges, met three limits of ``d_cosim`` that set how the logic joins the benches.
+Each item below was met while the trimmed transconductor, the tuning master, the tuning logic and the tuned top were built. Items 1 to 3 come from small co-simulation decks of a few flops and bridges, run by hand with ngspice 45. The other figures are from ``signoff sim`` of the bench named at the corner named, with the filter extracted unless the item says schematic.
 
 1. **Icarus serves one analysis of a run.** With ``simulation="ivlng"`` the first analysis ran, and every later one printed "This VVP simulation has already run and can not be reused" and ran with no inputs and outputs. A transient after ``reset`` hung. The ``ac`` bench measures both ranges on one part with two analyses (design review R20), so the logic is co-simulated from a Verilator build (``ngspice vlnggen``), which served ``op``, ``ac``, ``noise`` and ``tran`` in one run. Note that vlnggen names its library after the first argument ending in ``.v`` and ignores ``.sv`` names, so the co-simulation wrapper is a ``.v`` file. Icarus stays the simulator of the logic's own testbench and reset test.
 2. **Every logic output is 0 at the operating point.** ``d_cosim`` sets its outputs to 0 when it starts and runs the Verilog only from the first transient step, so an operating point never sees the logic's reset state, and a combinational constant of 101 read 000 there. The logic's trim word is therefore the two's-complement offset of the code from the reset code 64, and every output of the logic is 0 in reset, so the all-zero state at the operating point is the default mode. A trim-gate row at the operating point then cannot show a clocked reset (design review R28), which only the Icarus reset test with the clock held still shows.
-3. **Two co-simulated instances crash ngspice.** Two instances of one Verilator library in one deck stopped ngspice with a segmentation fault. Every deck therefore holds one tuned top, and a bench that measured two parts (the supply current in both ranges) is to switch ``lo`` within one transient instead.
+3. **Two co-simulated instances crash ngspice.** Two instances of one Verilator library in one deck stopped ngspice with a segmentation fault. Every deck therefore holds one tuned top, and the supply bench, which measured two parts, switches ``lo`` within one transient instead.
+4. **Six switch nodes open in the first drawing of the trimmed transconductor.** LVS of the transconductor alone (a scratch configuration) found 10 rppd devices in the layout against 16 in the schematic, with the nodes of segments 5 to 7 unmatched on both halves. Their risers stood beside the strip joints instead of on them. They now land on the joints, and biquad A, biquad B and the top match their schematics.
+5. **Excess-phase cancellation with the switches drawn.** The extracted transconductor leads by 0.54 deg at 1 MHz at tt (0.48 deg without the switches, 0.07 deg on the schematic). Halves of 22 fF instead of 37.55 fF cancel the cell's lead at tt, ``slow`` and ``fast``, but the filter's Butterworth deviation rose to 0.143 and 0.176 dB at tt and 0.333 and 0.264 dB at ``fast``, because both capacitor arrays were tuned with the lead in place (section 1, item 11). The 37.55 fF capacitors were kept. With them the default mode's figures at tt moved by -0.06 % in cutoff, 0.0002 in ratio and 0.05 dB in IM3 against the untrimmed filter, and the cutoff at ``slow`` by -0.44 %, most of it the on-resistance left in the string at the reset code (``biquad_a``, ``biquad`` and ``top`` configurations and ``twotone``, each extracted, against the same runs of the untrimmed layout).
+6. **Master's first cut found code 61 (203.8 kHz) at tt (schematic).** Its own bench (``benches/cells/tune_master.sp``) showed four faults. The logic holds reset low through its wait, so the replica integrated for 40 us into its rails, and a window now opens only after a reset has armed it (a set-reset latch of kit gates). The common-mode hold loop was closed only during reset, so the shorted outputs ran to the rail during strobe within 250 ns; it is now closed whenever the window is. The plates and the comparator's stages were reset to the string's midpoint, and their kicks moved V_in by up to 160 mV at the first reset and 70 mV later; the plates are now held at the midpoint through the wait, and the stages reset to a decoupled copy of the string's lower half. Floating nodes with the master off stopped the drift run's operating point at -40 C with NaN at every node; the plates, the stage inputs and the hold node are now held while the master is off.
+7. **First decision wrong by 0.26 mV.** In the tuned top at tt the MSB trial ended 0.26 mV above V_th and the comparator decided 0, because its stages had floated through the wait and did not store their offsets within the first reset. The search then ended on code 64 instead of 65. The stages are now held in reset whenever the master is idle (schematic, 199.85 kHz at code 65 afterwards).
+8. **Operating points by source stepping refused.** The held deck at ``slow``, and at tt with the master off, reached its operating point by source stepping after gmin stepping failed, and the bench refused every log line holding "failed". It now refuses errors, transient operating points, time steps too small, aborted analyses, and a stepping failure that no later stepping completes, with tests on three logs.
+9. **Master centred on the schematic filter tuned the drawn filter to 192.4 kHz.** The replica and its array are schematic, while the filter's drawn wiring lowers its cutoff by 4.2 % at a given code (192.4 against 200.8 kHz at code 64, tt). The threshold ratio k = V_th / V_in was raised by 4.4 %, from 3.139 to 3.277 (guard strips from 66.62 to 70.94 um), so the threshold is centred against the extracted filter. This holds while the master is schematic and must be set again when it is drawn.
+10. **Replica missing beside the extracted filter.** The first extracted run of the tuning bench stopped on an unknown subcircuit, because the flat extraction holds no ``lavbiq_gm`` and signoff adds only the cells a bench names. The bench now names the transconductor and the CMFB amplifier, whose schematics the master's replica uses.
+11. **Inner probes lost under the tuned top.** signoff renames a deck's probes into the extraction's flat form only for a block that the deck instantiates itself. The filter now sits two levels down, so the two-tone bench's headroom replicas and the start-up bench's probes named nets that the netlist lacks, and ``benches/nets.py`` failed the run on 53 names rather than let them read 0 V. The generator now writes the flat names (``xdut.xtuned.xfilter.xb_xgm3_sp``), and the net check reads the XSPICE elements of the tuned top.
+12. **Calibration transient too long for CI over mismatch.** The calibration from the supply ramp took 20 minutes at tt with the filter extracted (7 minutes on the schematic), because every clock edge and bridge event sets a time point for the whole extracted netlist. A maximum step of 20 ns, 50 ns or none changed a 104 us calibration on the schematic only from 5.4 to 5.2 and 6.2 minutes. Thirty mismatch samples at ``slow`` would take about 7.5 CPU hours, so the tuned rows over mismatch are not part of CI (``make tune_mismatch``, ``signoff/pending``).
 
 7. Open points
 ==============
