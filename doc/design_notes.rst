@@ -167,6 +167,10 @@ Each item below was met while the trimmed transconductor, the tuning master, the
 11. **Inner probes lost under the tuned top.** signoff renames a deck's probes into the extraction's flat form only for a block that the deck instantiates itself. The filter now sits two levels down, so the two-tone bench's headroom replicas and the start-up bench's probes named nets that the netlist lacks, and ``benches/nets.py`` failed the run on 53 names rather than let them read 0 V. The generator now writes the flat names (``xdut.xtuned.xfilter.xb_xgm3_sp``), and the net check reads the XSPICE elements of the tuned top.
 12. **Calibration transient too long for CI over mismatch.** The calibration from the supply ramp took 20 minutes at tt with the filter extracted (7 minutes on the schematic), because every clock edge and bridge event sets a time point for the whole extracted netlist. A maximum step of 20 ns, 50 ns or none changed a 104 us calibration on the schematic only from 5.4 to 5.2 and 6.2 minutes. Thirty mismatch samples at ``slow`` would take about 7.5 CPU hours, so the tuned rows over mismatch are not part of CI (``make tune_mismatch``, ``signoff/pending``).
 
+13. **Drift after a 27 C calibration larger than planned.** With its code held, a part tuned at tt moves by +1.95 % at -40 C and -2.26 % at 85 C (tuning bench at tt before the CI run, extracted), against the plan's estimate of +1.2 % and -1.0 % from the rppd temperature coefficient alone. The cause was not traced. The MOS term of each transconductor's Gm, which the rppd estimate leaves out, is the first candidate.
+14. **Mixed runs.** One run of the tuning bench's mixed deck at tt (``LAVBIQ_TUNE_MIXED=1 signoff sim ... tune --corner tt --samples 0 --schematic``, the schematic filter with the master as centred for the extracted one, so its code is 56) shows both cases of the tuning sequence. rst_n was pulled low for 1 us at 60 us, in the first step of the first search, while the code on the pins was 56. 50 ns after it fell the code was 64, and after its release done rose 82.5 us later on code 56. A request at 150 us, while the filter carried a 20 kHz signal of 160 mV peak, started a new search that ended 82.5 us later on the same code. A second run, with an earlier mixed deck of revision 4ce01b5 that was not kept (the master of revision 2fdec54, schematic, run by hand), sent a second request during the 40 us wait of a search, which restarted the wait (the first step moved from 140.5 to 180.5 us), and the 20 kHz signal stayed at 151.8 mV peak to peak through every search.
+15. **Butterworth deviation of 0.54 dB at fast with the schematic filter.** Tuned on the schematic filter, ``fast`` ended on code 120 and its stopband fell too slowly (0.540 dB, high range). Centred against the extracted filter, ``fast`` ends on code 109 and reads 0.08 dB there. The excess-phase capacitors meet a larger resistance at high codes, so a design that tunes to higher codes at ``fast`` should check this row again.
+
 7. Open points
 ==============
 
@@ -178,6 +182,9 @@ Each item below was met while the trimmed transconductor, the tuning master, the
 - The model's IM3 grid is simulated on nominal biquads at each corner, so mismatch moves a sample's IM3 only through its Q and pole frequency. The model's IM3 spread is therefore narrower than the filter's would be. The yield's IM3 limit of -40 dBc lies about 19 dB from the model's median at ``slow``, so this does not move the yield there, but the model's IM3 figures are not a mismatch result.
 - The model reads each sample's offset at its operating point, not after its own start-up (section 4, item 3).
 - The IM3 grid's operating points at ``fast_hot`` still need up to about 2600 steps of gmin stepping, and the whole filter's there need it too.
-- The model bench has no margin on its CPU budget of 10 minutes a corner. It took 8.4 to 9.7 minutes in the CI run of 4a4b309 and 9.5 to 11.5 in the fresh-clone ``.ci/run`` of c149180 (10.5 at ``fast``, 11.5 at ``fast_hot``), with the same circuits and benches, and that run's whole CI took 29 min 16 s against the aim of 30.
+- The model bench is over its CPU budget of 10 minutes a corner. It took 8.4 to 9.7 minutes in the CI run of 4a4b309, 9.5 to 11.5 in the fresh-clone ``.ci/run`` of c149180, and 12.6 to 15.0 in the CI run of 00bbad4, with the trim switches in its biquads and the tuning bench running beside it. That CI run took 69 min 49 s against the aim of 30, most of the excess in the tuning bench (about 25 minutes a corner with the filter extracted), which started only after the model bench.
 - Over the 30 mismatch samples of ``ac`` at ``slow`` the extracted filter's mean cutoff is 155.22 kHz, against its nominal 155.48 kHz (``make slow`` with the cells and benches of revision 4a4b309), a shift of 3.7 standard errors of 30 samples. The model's mean there equals its nominal (155.48 kHz from 200 samples), so the model does not show the shift. Its cause was not looked for.
+- The tuned cutoffs over 30 mismatch samples at ``slow`` have not been run (section 6, item 12). Until they are, the replica's offset after chopping (design review R24) is shown only by the master's own bench at tt without mismatch.
+- The tuning master is a schematic, and its threshold is centred against the drawn filter's wiring (section 6, item 9). Drawing the master will add wiring to its array and move the lock.
+- The lock spreads from -1.6 % at ``fast`` to +1.7 % at ``slow`` about its tt centre, so the stretch rows of +/- 1 % are missed at four corners. The fixed 2 pF loads and the MOS capacitances, which do not follow the cap_cmim corner, are the likely cause (not separated by a run).
 - ``benches/ac.sp`` reads each cutoff by linear interpolation at 100 points a decade. The model bench found that 50 points a decade read 0.06 to 0.10 % low, so ``ac`` is expected to read about 0.02 % low (not run).

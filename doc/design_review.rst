@@ -5,7 +5,7 @@ Lavbiq design review table
 1. Findings
 ===========
 
-The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and the plan was fixed (R1 to R10). A second reading of the plan added case C1. The first transistor cut was then reviewed and run at the crossings (R11 to R15), the revised transconductor was reviewed once more (R16 to R19), and the signed-off filter was read and run again (R20 to R23). The plan's cutoff tuning was reviewed before any of it was built (R24 to R28); those findings are open, because the tuning mode is not part of this revision. Each finding is listed below with the case that fails, its severity, the fix, and the test or run that covers it. Status figures come from the ``signoff run`` of the five configurations inside the ``.ci/run`` of revision 4a4b309 that the README records, with the whole filter extracted, unless the entry names another run.
+The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and the plan was fixed (R1 to R10). A second reading of the plan added case C1. The first transistor cut was then reviewed and run at the crossings (R11 to R15), the revised transconductor was reviewed once more (R16 to R19), and the signed-off filter was read and run again (R20 to R23). The plan's cutoff tuning was reviewed before any of it was built (R24 to R28), and each finding was built into the tuning mode. Each finding is listed below with the case that fails, its severity, the fix, and the test or run that covers it. Status figures come from the ``signoff run`` of the five configurations inside the ``.ci/run`` of revision 4a4b309, with the whole filter extracted, unless the entry names another run. The entries of the tuning mode (R24 to R28) cite the CI run of revision 00bbad4 that the README records.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - High
      - Scale with the lossy biquad equations. ``lavbiq.biquad`` carries them and is tested on a round trip with 5 % loss.
      - ``tests/test_model.py`` (a biquad with a known 5 % loss scaled to A matches the analytic A within 0.1 %, and the lossless mapping misses it), and the locked ``model_f3db_error`` row at every corner.
-     - Met. The model's cutoff is within 0.005 to 0.30 % of the extracted filter's over the five corners (model against extracted, datasheet section 6.3).
+     - Met. The model's cutoff is within 0.005 to 0.30 % of the extracted filter's over the five corners (model against extracted, datasheet section 7.3).
    * - R5
      - The passband gain budget counted only the sensing resistors. With 2 % output conductance a cell the tones lose 1.64 dB.
      - High
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - Medium
      - At least 200 samples a corner, the yield printed as the lower end of its 95 % interval, a recorded 1000-sample run.
      - ``tests/test_model.py`` (a known yield of 96.63 % is recovered inside its interval), 200 samples a corner in CI, and ``make yield`` (1000 samples at ``slow``).
-     - Met. 200 samples a corner in CI. Yield at ``slow`` 100 % at the lower end of its interval. ``make yield`` with 1000 samples also gave 100 % (datasheet section 6.3).
+     - Met. 200 samples a corner in CI. Yield at ``slow`` 100 % at the lower end of its interval. ``make yield`` with 1000 samples also gave 100 % (datasheet section 7.3).
    * - R11
      - The input pair works at the edge of saturation, because its drain sits at its gate's common mode, and no row watches it.
      - High
@@ -99,8 +99,8 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The short production test is undefined, so the defect level has no fixed meaning.
      - Medium
      - The short test is a model input, printed with every result.
-     - ``tests/test_model.py`` (two test definitions give the hand-computed defect levels of 1/6 and 1/5 on ten parts), and the test definition printed by every model run (datasheet, section 6.2).
-     - Met. The tests pass, and every model run prints the test (datasheet section 6.2).
+     - ``tests/test_model.py`` (two test definitions give the hand-computed defect levels of 1/6 and 1/5 on ten parts), and the test definition printed by every model run (datasheet, section 7.2).
+     - Met. The tests pass, and every model run prints the test (datasheet section 7.2).
    * - R15
      - A drawn biquad B cannot pass LVS with estimated wire loads inside it.
      - Medium
@@ -142,13 +142,13 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - Medium
      - Biquad A, the bias and the top are drawn (``layout/lavbiq.py``), each with its own configuration of kind analog, and every whole-filter bench simulates the extracted top. Every label follows signoff's status.
      - Signoff's status of every row of ``signoff/lavbiq.toml``, and ``signoff/biquad_a.toml``, ``bias.toml`` and ``top.toml`` (zero DRC errors, LVS match, one row each).
-     - Met. Every row of ``signoff/lavbiq.toml`` is marked met on the extracted netlist, and the four block configurations pass.
+     - Met for the revision of 4a4b309, where every row of ``signoff/lavbiq.toml`` was marked met on the extracted netlist. Since the tuning mode, every whole-filter bench runs the extracted filter inside the tuned top, whose master and kit inverters and buffers are schematics, so signoff marks those rows met on the schematic, and the README and datasheet say so. The four block configurations pass.
    * - R22
      - CI took 35 min 56 s against its aim of 30, and the model bench 22.3 to 28.0 CPU minutes a corner against its budget of 10, with 30 of 40 decks at ``fast_hot`` falling back to the transient operating point.
      - Medium
      - The time was traced to model-card expansion that grows faster than the deck, nodeset checks that grow with its square, and a second operating point in every ``ac``. One bias group a deck with both ranges, true DC nodesets with the bank plates, sweeps only where the fit needs them, and a 10 pA current test (design notes, section 4, items 10 and 11).
      - The bench's ``cpu_min``, ``stepped_op_decks`` and ``transient_op_decks``, and the CI wall time in the README.
-     - Met in the CI run: 8.4 to 9.7 CPU minutes a corner, no deck on the transient fallback (one at ``fast_hot`` on gmin stepping), and 24 min 29 s for the whole of CI. The fresh-clone ``.ci/run`` of revision c149180, with the same circuits and benches, took 9.5 to 11.5 CPU minutes a corner, over the budget at ``fast`` (10.5) and ``fast_hot`` (11.5), and 29 min 16 s for the whole of CI. The budget is not a row of signoff, so nothing failed, and the margin is an open point (design notes, section 7).
+     - Met in the CI run: 8.4 to 9.7 CPU minutes a corner, no deck on the transient fallback (one at ``fast_hot`` on gmin stepping), and 24 min 29 s for the whole of CI. The fresh-clone ``.ci/run`` of revision c149180, with the same circuits and benches, took 9.5 to 11.5 CPU minutes a corner, over the budget at ``fast`` (10.5) and ``fast_hot`` (11.5), and 29 min 16 s for the whole of CI. The CI run of revision 00bbad4, with the tuning mode, took 12.6 to 15.0 CPU minutes a corner and 69 min 49 s for the whole of CI, with the tuning bench (about 25 minutes a corner) running last. The budget is not a row of signoff, so nothing failed, and the margin and the CI time are open points (design notes, section 7).
    * - R23
      - The model's range ratio was 1.15 % low at ``slow_cold`` (0.4912 against 0.4969), because the scaling of A from B carried a Gm-proportional loss and not the bank's own loss.
      - Medium
@@ -159,32 +159,32 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The replica's own input offset (about 1.5 mV sigma for one cell) becomes a Gm error of about 3 % sigma in the calibration, so a part at one sigma tunes to 194 kHz.
      - High
      - The replica's input taps and its connection to the integrating capacitor are reversed together halfway through each window.
-     - Tuned cutoff rows over 30 mismatch samples at ``slow`` (tuning bench).
-     - Open. The tuning mode is not built yet (``signoff/pending``: ``lavbiq_tune_master``, ``tune``).
+     - Tuned cutoff rows over 30 mismatch samples at ``slow`` (tuning bench, ``make tune_mismatch``).
+     - Open. The chopping is built (the master's chop phases, in ``cells/lavbiq_tune_master.spice``), but the 30 mismatch samples take about 7.5 CPU hours with the filter extracted, so they are outside CI and have not been run (``signoff/pending``: ``tune_mismatch``; design notes, section 6, item 12).
    * - R25
      - The search truncates, an error of 0 to +1 code step, and the budget's sum of +/- 2.2 % did not close against rows of +/- 2 %.
      - High
      - The threshold half a step above the exact condition so the search rounds, seven bits and a redundant step, the node-loss shift centred at tt, the comparator's offset stored during reset, and rows of 195 to 205 kHz and 97 to 103 kHz with a stretch row at +/- 1 %.
      - Tuned cutoff rows at every corner and over mismatch (tuning bench), and the logic's testbench (every target within half a step).
-     - Open. Not built yet (``signoff/pending``: ``tune_logic``, ``tune``).
+     - Met at the corners: high range 196.84 to 203.40 kHz and low range 98.86 to 101.42 kHz over the five corners (CI run). The logic's testbench checked 1068 targets across the code range with no miss. The stretch rows of +/- 1 % are missed at four corners (``signoff/pending``: ``tuned_stretch``), and the rows over mismatch are open (R24).
    * - R26
      - Decisions taken while the bias is still starting set a wrong early bit that the search cannot undo (near 210 kHz or 239 kHz at ``fast``).
      - High
      - A wait counted in clock periods and gated by the master's bias-ready output, a redundant step, and the master powered down in its own current paths.
      - The logic's testbench (a late bias-ready delays the first step) and the tuning bench, which starts from the supply ramp.
-     - Open. Not built yet (``signoff/pending``: ``tune_logic``, ``lavbiq_tune_master``, ``tune``).
+     - Met. The testbench delays bias-ready by 150 to 300 periods and finds the first step moved to the exact edge. The tuning bench starts every corner from the supply ramp and ends within 83.0 us (82.5 to 83.0 us in the CI run). The master draws 66 nA with en low (master bench at tt, schematic).
    * - R27
      - A fixed window cannot serve a reference clock of 4 to 16 MHz: at 8 MHz the code ends at its end and the cutoff is 256 kHz at tt.
      - High
      - clk_ref is 4.000 MHz +/- 0.1 %, and the tolerance is budgeted.
      - The tuning bench at 4 MHz, and the pin table of the datasheet.
-     - Open. Not built yet (``signoff/pending``: ``tune``, ``lavbiq_top``).
+     - Met. The datasheet's pin table gives clk_ref as 4.000 MHz +/- 0.1 %, and the tuning bench runs at 4.000 MHz through a 50 ohm source with 2 ns edges.
    * - R28
      - A reset that needs a clock leaves the default mode with an unknown code at the operating point of every bench, and random in silicon.
      - High
      - Every flop reset asynchronously and released through a two-flop synchroniser, the reset test run with the clock going and held still, and a row in the default-mode benches that reads the trim gates within 10 mV of their rails. The co-simulation shows every logic output at 0 at an operating point (design notes, section 6, item 2), so the reset word is all zeros and only the reset test with the clock held still shows the asynchronous reset.
      - The logic's reset tests and the trim-gate rows.
-     - Open. Not built yet (``signoff/pending``: ``tune_logic``, ``lavbiq_top``).
+     - Met. Both reset tests end with no unknown output, and the planted clocked reset (``fault_logic_reset``) gives 20,200 unknowns with the clock held still and is caught. The trim gates sit 0.001 to 2.9 mV from their rails in the default-mode benches (CI run, largest in the supply bench at ``slow``).
    * - C1
      - With the two banks of each biquad exchanged, the high range is unchanged and the low range peaks by about 2 dB, and no row catches it.
      - Medium
