@@ -321,7 +321,7 @@ The tuned figures below come from the ``tune`` bench at each corner: the calibra
      - 251.6, 251.6
      - 260 or less at tt
 
-The lock lies within -1.6 % (``fast``) and +1.7 % (``slow``) of 200 kHz, and the code moves from 17 at ``slow`` to 109 at ``fast``, inside the trim range. The transconductor alone reaches 1.461 to 1.476 times its reset-code Gm at code 0 and 0.767 to 0.775 times at code 127 over the corners, with the closed switches' on-resistance in the string, and every code step lowers Gm (by 0.23 to 1.00 %) (``gm_trim`` bench, schematic cell, CI run). The master draws 65.2 uA while it runs and 66 nA when it is off (master bench at tt, schematic), so the supply current after done equals that of the default mode.
+The lock lies within -1.6 % (``fast``) and +1.7 % (``slow``) of 200 kHz, and the code moves from 17 at ``slow`` to 109 at ``fast``, inside the trim range. The transconductor alone reaches 1.461 to 1.476 times its reset-code Gm at code 0 and 0.767 to 0.775 times at code 127 over the corners, with the closed switches' on-resistance in the string, and every code step lowers Gm (by 0.23 to 1.00 %) (``gm_trim`` bench, schematic cell, CI run). The master draws 65.2 uA while it runs and 66 nA when it is off (``benches/cells/tune_master.sp`` at tt through ``signoff sim``, schematic, master of revision 2fdec54), so the supply current after done equals that of the default mode.
 
 A part tuned at 27 C and then run at -40 C and 85 C with its code held moves by +1.95 % at -40 C and -2.26 % at 85 C in the high range (tt, extracted, CI run). The code is held after done, so a part carries this drift on top of its tuned error, and can be calibrated again (a rising edge of ``tune``) after a large change of temperature.
 

@@ -172,7 +172,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - High
      - A wait counted in clock periods and gated by the master's bias-ready output, a redundant step, and the master powered down in its own current paths.
      - The logic's testbench (a late bias-ready delays the first step) and the tuning bench, which starts from the supply ramp.
-     - Met. The testbench delays bias-ready by 150 to 300 periods and finds the first step moved to the exact edge. The tuning bench starts every corner from the supply ramp and ends within 83.0 us (82.5 to 83.0 us in the CI run). The master draws 66 nA with en low (master bench at tt, schematic).
+     - Met. The testbench delays bias-ready by 150 to 300 periods and finds the first step moved to the exact edge. The tuning bench starts every corner from the supply ramp and ends within 83.0 us (82.5 to 83.0 us in the CI run). The master draws 66 nA with en low (``benches/cells/tune_master.sp`` at tt, schematic, master of revision 2fdec54).
    * - R27
      - A fixed window cannot serve a reference clock of 4 to 16 MHz: at 8 MHz the code ends at its end and the cutoff is 256 kHz at tt.
      - High
