@@ -98,7 +98,7 @@ The rows held at one corner or over mismatch are given in the next table, from t
 | DC operating point against the settled start-up (core current, output common mode) | 1 %, 1 mV | 7.6e-6 %, 0.012 mV worst |
 | Tuning logic: checked targets, misses, failures, unknown outputs in both reset tests | 1057 or more targets, 0 otherwise | 1068, 0, 0, 0, 0 |
 | Tuning logic routed: DRC and antenna violations, setup and hold slack at slow and fast with 5 % derate (ns) | 0, 0, 0 or more | 0, 0, 123.09 and 0.272 (slow), 124.23 and 0.115 (fast) |
-| Drift of a part tuned at 27 C, run at -40 C and 85 C, high range (printed) | none | +1.95 %, -2.26 % |
+| Drift of a part tuned at 1.2 V and 27 C, run at -40 C and 85 C at 1.2 V, high range (printed) | none | +1.95 %, -2.26 % |
 
 Each drawn block is also judged alone in its own configuration of kind analog, with zero DRC errors and an LVS match: biquad A's Q fitted between the source and biquad B, 0.5343 to 0.5425 over the five corners against 0.530 to 0.552, biquad B's Q between biquad A and the loads, 1.2960 to 1.3107 against 1.280 to 1.333, the bias's core current, 1.644 to 2.573 uA against 1.479 to 2.828 uA, and the top's high-range cutoff, 154.8 to 241.8 kHz against 150 to 250 kHz. The whole layout is shown in `doc/lavbiq_layout.png`.
 
