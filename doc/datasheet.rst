@@ -323,7 +323,7 @@ The tuned figures below come from the ``tune`` bench at each corner: the calibra
 
 The lock lies within -1.6 % (``fast``) and +1.7 % (``slow``) of 200 kHz, and the code moves from 17 at ``slow`` to 109 at ``fast``, inside the trim range. The transconductor alone reaches 1.461 to 1.476 times its reset-code Gm at code 0 and 0.767 to 0.775 times at code 127 over the corners, with the closed switches' on-resistance in the string, and every code step lowers Gm (by 0.23 to 1.00 %) (``gm_trim`` bench, schematic cell, CI run). The master draws 65.2 uA while it runs and 66 nA when it is off (``benches/cells/tune_master.sp`` at tt through ``signoff sim``, schematic, master of revision 2fdec54), so the supply current after done equals that of the default mode.
 
-The code is held after done, so the tuned cutoffs hold at the supply and temperature of the calibration. A part tuned at 1.2 V and 27 C moves by +1.95 % at -40 C and -2.26 % at 85 C with its code held (high range, tt, extracted, CI run). A lower supply moves it down further, and the same part falls below 195 kHz at 1.08 V and 85 C. A part must be calibrated again (a rising edge of ``tune``) after a change of supply or temperature.
+The code is held after done, so the tuned cutoffs hold at the supply and temperature of the calibration. A part tuned at 1.2 V and 27 C moves by +1.95 % at -40 C and -2.26 % at 85 C with its code held (high range, tt, extracted, CI run). A lower supply moves it down further, and the same part falls below 195 kHz at 1.08 V and 85 C. A part must be calibrated again (a rising edge of ``tune``) after a change of supply or temperature. During a calibration the filter runs on the search's codes, code 64 through the bias wait and then each trial code, so its cutoffs are those above only once done is high.
 
 The tuned figures over 30 mismatch samples at ``slow`` are not part of CI, because each sample is a calibration transient of the extracted filter (``make tune_mismatch``). They have not been run.
 

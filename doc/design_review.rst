@@ -5,7 +5,7 @@ Lavbiq design review table
 1. Findings
 ===========
 
-The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and the plan was fixed (R1 to R10). A second reading of the plan added case C1. The first transistor cut was then reviewed and run at the crossings (R11 to R15), the revised transconductor was reviewed once more (R16 to R19), and the signed-off filter was read and run again (R20 to R23). The plan's cutoff tuning was reviewed before any of it was built (R24 to R28), and each finding was built into the tuning mode. Each finding is listed below with the case that fails, its severity, the fix, and the test or run that covers it. Status figures come from the ``signoff run`` of the five configurations inside the ``.ci/run`` of revision 4a4b309, with the whole filter extracted, unless the entry names another run. The entries of the tuning mode (R24 to R28) cite the CI run of revision 00bbad4 that the README records.
+The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and the plan was fixed (R1 to R10). A second reading of the plan added case C1. The first transistor cut was then reviewed and run at the crossings (R11 to R15), the revised transconductor was reviewed once more (R16 to R19), and the signed-off filter was read and run again (R20 to R23). The plan's cutoff tuning was reviewed before any of it was built (R24 to R28), and each finding was built into the tuning mode. Each finding is listed below with the case that fails, its severity, the fix, and the test or run that covers it. Status figures come from the ``signoff run`` of the five configurations inside the ``.ci/run`` of revision 4a4b309, with the whole filter extracted, unless the entry names another run. The entries of the tuning mode (R24 to R28) cite the CI run of revision 00bbad4 that the README records. The built tuning mode was reviewed again (R29 to R33). None of those fixes is built yet (``signoff/pending``), and R31 is listed below because the datasheet's advice to calibrate again in use rests on it.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +185,12 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - Every flop reset asynchronously and released through a two-flop synchroniser, the reset test run with the clock going and held still, and a row in the default-mode benches that reads the trim gates within 10 mV of their rails. The co-simulation shows every logic output at 0 at an operating point (design notes, section 6, item 2), so the reset word is all zeros and only the reset test with the clock held still shows the asynchronous reset.
      - The logic's reset tests and the trim-gate rows.
      - Met. Both reset tests end with no unknown output, and the planted clocked reset (``fault_logic_reset``) gives 20,200 unknowns with the clock held still and is caught. The trim gates sit 0.001 to 2.9 mV from their rails in the default-mode benches (CI run, largest in the supply bench at ``slow``).
+   * - R31
+     - One trim word drives the filter and the replica, so during a search the filter carries code 64 through the bias wait and then each trial code. At ``slow`` the high-range cutoff falls from 203.4 kHz at the found code to 154.8 kHz at code 64 (``tuned_f3db_high`` and ``f3db_high``, CI run of 9b82145, marked schematic: the filter extracted, the master a schematic), so a re-tune in use, which the datasheet asks for after a change of supply or temperature, disturbs the filter far more than the drift it corrects.
+     - High
+     - The master gets its own trial word and drivers, and the filter's word is loaded from the found code when done rises (architecture, section 9.7).
+     - The logic bench (the filter's word never changes before done), and a mixed run with a 150 kHz tone through a request.
+     - Open, not built (``signoff/pending``: ``filter_word``). The datasheet, section 5.3, states that the filter runs on the search's codes during a calibration.
    * - C1
      - With the two banks of each biquad exchanged, the high range is unchanged and the low range peaks by about 2 dB, and no row catches it.
      - Medium
@@ -346,6 +352,8 @@ The block benches gave the figures below at the same crossings (schematic).
      - 0.42
 
 Two misses were met on the way and mended, both kept as rows: the cascode headroom at ``ss_bcs_hot`` (-11.7 mV before the rebalance of design notes item 9, now 17.0 mV under ``cascode_margin`` at every corner), and the low-range deviation at ``slow_cold`` (design notes, item 6, under ``butterworth_low``). No block stopped working at a crossing. The bank's loss angle with a plate 95 mV below vcm is 4.9 deg at ``ss_hv_cold`` (design notes, section 4).
+
+No project bench runs a tuned code held across supply, or across supply and temperature together: the tuning bench's drift runs move temperature alone, at 1.2 V, so the datasheet limits the tuned cutoffs to the conditions of calibration.
 
 Once the whole filter was drawn, the two crossings with the least margin were run again on the extracted top, ``ss_hv_cold`` (the lowest IM3) and ``ss_bcs_cold`` (the lowest folding headroom), with the same four benches and ``signoff sim`` on revision 04aa6b9 (the netlists of the CI run). Their figures are given in the next table.
 

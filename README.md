@@ -130,11 +130,11 @@ The project needs these tools on the machine:
 - Icarus Verilog for the tuning logic's testbenches, and Verilator with g++ for its co-simulation library (`.ci/run` installs them).
 - Yosys and the stock OpenROAD flow of the kit under `FLOW_HOME`, for the tuning logic's block.
 
-`.ci/run` installs what it uses and runs `make test`. The CI run of section 2 (revision 00bbad4, fresh clone, `../shared` beside it, empty HOME) ended with exit 0 and SIGNOFF PASS for all five configurations. It took 69 min 49 s of wall time on an 8-core machine, over the aim of 30 min by 40 min, of which `make test` took 4181 s: the rows of `signoff/lavbiq.toml` 3350 s and its four planted faults 706 s. The tuning bench alone takes about 25 minutes a corner with the filter extracted (a 20 minute calibration transient and the held runs), and it started only after the model bench, so it sets the length of the run. The model bench took 12.6 to 15.0 CPU minutes a corner there, over its budget of 10 at every corner, with the trim switches in every biquad of its decks and the tuning bench running beside it. The earlier fresh-clone run of revision c149180, before the tuning mode, took 29 min 16 s.
+`.ci/run` installs what it uses and runs `make test`. The CI run of section 2 (revision 00bbad4, fresh clone, `../shared` beside it, empty HOME) ended with exit 0 and SIGNOFF PASS for all five configurations. It took 69 min 49 s of wall time on an 8-core machine, over the aim of 30 min by 40 min, of which `make test` took 4181 s: the rows of `signoff/lavbiq.toml` 3350 s and its four planted faults 706 s. The tuning bench alone takes about 25 minutes a corner with the filter extracted (a 20 minute calibration transient and the held runs), and it started only after the model bench, so it sets the length of the run. The model bench took 12.6 to 15.0 CPU minutes a corner there, over its budget of 10 at every corner, with the trim switches in every biquad of its decks and the tuning bench running beside it. The latest fresh-clone `.ci/run`, of revision 9b82145 (the circuits and benches of 00bbad4, the documents changed), ended with exit 0 and SIGNOFF PASS for all five configurations in 73 min 15 s of wall time, over the aim of 30 min by 43 min; `make test` took 4368 s, the rows of `signoff/lavbiq.toml` 3465 s and its planted faults 730 s. There the model bench took 10.9 to 13.9 CPU minutes a corner and the tuning bench 21 to 23 minutes of wall time a corner (its ngspice runs one after another on one thread), against budgets of 10 and 5 CPU minutes. The earlier fresh-clone run of revision c149180, before the tuning mode, took 29 min 16 s.
 
 ## 4. Status
 
-Every row of the specification and every built row of the project is met at every corner, with the filter extracted, in the CI run. `signoff/pending` lists two items of the tuning mode: the tuned rows over 30 mismatch samples at `slow`, which are outside CI because each sample is a calibration transient of the extracted filter (`make tune_mismatch`, not run), and the tuned stretch rows of +/- 1 %, missed at four corners. The planted faults are caught: the start-up fault (`tests/faults/startup_kick_gate.patch`) by the `startup` row, the layout fault (`tests/faults/layout_mirror_half.patch`) by LVS of biquad B, the model's fault (`tests/faults/bias_mirror_ratio.patch`, which draws the bias core's wide device with half its fingers, in the schematic and the layout) by `model_yield`, the search's wrong comparator polarity (`tests/faults/tune_polarity.patch`) by `logic_failures`, and a reset synchroniser that waits for a clock (`tests/faults/tune_clocked_reset.patch`) by `logic_reset_unknowns_still`.
+Every row of the specification and every built row of the project is met at every corner, with the filter extracted, in the CI run. `signoff/pending` lists what is open: the tuned rows over 30 mismatch samples at `slow`, which are outside CI because each sample is a calibration transient of the extracted filter (`make tune_mismatch`, not run); the tuned stretch rows of +/- 1 %, missed at four corners; the CPU budgets of the model and tuning benches and the CI time of section 3, missed; the fixes of the findings R29 to R33 of the design review of the Lavbiq plan, section 7, on the built tuning mode (the master's capacitor share, a master bench over mismatch with injected offsets, a filter word apart from the search's trial word, a time-out for stuck states, and uniform code steps), none built yet; and the drawn master and tuned core. The planted faults are caught: the start-up fault (`tests/faults/startup_kick_gate.patch`) by the `startup` row, the layout fault (`tests/faults/layout_mirror_half.patch`) by LVS of biquad B, the model's fault (`tests/faults/bias_mirror_ratio.patch`, which draws the bias core's wide device with half its fingers, in the schematic and the layout) by `model_yield`, the search's wrong comparator polarity (`tests/faults/tune_polarity.patch`) by `logic_failures`, and a reset synchroniser that waits for a clock (`tests/faults/tune_clocked_reset.patch`) by `logic_reset_unknowns_still`.
 
 The design review table is `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
 
