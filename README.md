@@ -130,7 +130,7 @@ The project needs these tools on the machine:
 - Icarus Verilog for the tuning logic's testbenches, and Verilator with g++ for its co-simulation library (`.ci/run` installs them).
 - Yosys and the stock OpenROAD flow of the kit under `FLOW_HOME`, for the tuning logic's block.
 
-`.ci/run` installs what it uses and runs `make test`. The CI run of section 2 (revision 00bbad4, fresh clone, `../shared` beside it, empty HOME) ended with exit 0 and SIGNOFF PASS for all five configurations. It took 69 min 49 s of wall time on an 8-core machine, over the aim of 30 min by 40 min, of which `make test` took 4181 s: the rows of `signoff/lavbiq.toml` 3350 s and its four planted faults 706 s. The tuning bench alone takes about 25 minutes a corner with the filter extracted (a 20 minute calibration transient and the held runs), and it started only after the model bench, so it sets the length of the run. The model bench took 12.6 to 15.0 CPU minutes a corner there, over its budget of 10 at every corner, with the trim switches in every biquad of its decks and the tuning bench running beside it. The latest fresh-clone `.ci/run`, of revision 9b82145 (the circuits and benches of 00bbad4, the documents changed), ended with exit 0 and SIGNOFF PASS for all five configurations in 73 min 15 s of wall time, over the aim of 30 min by 43 min; `make test` took 4368 s, the rows of `signoff/lavbiq.toml` 3465 s and its planted faults 730 s. There the model bench took 10.9 to 13.9 CPU minutes a corner and the tuning bench 21 to 23 minutes of wall time a corner (its ngspice runs one after another on one thread), against budgets of 10 and 5 CPU minutes. The earlier fresh-clone run of revision c149180, before the tuning mode, took 29 min 16 s.
+`.ci/run` installs what it uses and runs `make test`. The CI run of section 2 (revision 00bbad4, fresh clone, `../shared` beside it, empty HOME) ended with exit 0 and SIGNOFF PASS for all five configurations. It took 69 min 49 s of wall time on an 8-core machine, over the aim of 30 min by 40 min, of which `make test` took 4181 s: the rows of `signoff/lavbiq.toml` 3350 s and its four planted faults 706 s. The tuning bench alone takes about 25 minutes a corner with the filter extracted (a 20 minute calibration transient and the held runs), and it started only after the model bench, so it sets the length of the run. The model bench took 12.6 to 15.0 CPU minutes a corner there, over its budget of 10 at every corner, with the trim switches in every biquad of its decks and the tuning bench running beside it. The latest fresh-clone `.ci/run`, of revision 9b82145 (the circuits and benches of 00bbad4, the documents changed), ended with exit 0 and SIGNOFF PASS for all five configurations in 73 min 15 s of wall time, over the aim of 30 min by 43 min; `make test` took 4368 s, the rows of `signoff/lavbiq.toml` 3465 s and its planted faults 730 s. There the model bench took 10.9 to 13.9 CPU minutes a corner and the tuning bench 21 to 23 minutes of wall time a corner (its ngspice runs one after another on one thread), against budgets of 10 and 5 CPU minutes. A second fresh-clone `.ci/run`, of revision cd24136 (the same circuits and benches, the pending list and documents changed), also ended with exit 0 and SIGNOFF PASS for all five configurations, in 87 min 32 s; `make test` took 5246 s, the rows 4284 s and the planted faults 800 s, with the model bench at 13.2 to 16.0 CPU minutes a corner and the tuning bench at 27 to 28 minutes a corner, so the length of the run varies by about a fifth between runs of the same benches on this machine. The earlier fresh-clone run of revision c149180, before the tuning mode, took 29 min 16 s.
 
 ## 4. Status
 
